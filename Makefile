@@ -1,0 +1,35 @@
+# Second-order FIA modulator
+
+CONFIG := signoff/modulator.toml
+CORNER ?= tt
+PYTHON ?= python3
+BENCHES := modulator_dc fia_gain noise stability offset
+
+.PHONY: setup modulator test design $(BENCHES)
+
+# Install the Python packages that the project imports
+setup:
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check pytest numpy
+
+# Run the whole modulator at one corner
+modulator: setup
+	signoff sim $(CONFIG) modulator_dc --corner $(CORNER)
+
+# Run one bench at one corner, for example make noise CORNER=ff_hot
+$(filter-out modulator_dc,$(BENCHES)) modulator_dc:
+	signoff sim $(CONFIG) $@ --corner $(CORNER)
+
+# Run the design scripts
+design: setup
+	$(PYTHON) design/gmid.py
+	$(PYTHON) design/coefficients.py
+	$(PYTHON) design/budget.py
+
+# Test the project's own code, sign off, then list what is open
+test: setup
+	@status=0; \
+	$(PYTHON) -m pytest -q tests || status=1; \
+	signoff run $(CONFIG) || status=1; \
+	echo "Open items in signoff/pending:"; \
+	cat signoff/pending; \
+	exit $$status

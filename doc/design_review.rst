@@ -1,0 +1,82 @@
+Design review
+=============
+
+The plan of the modulator was reviewed before design work by reviewers who had only the
+specification, the plan and the locked limits. Each finding below was worked through a failing
+case, and the plan now carries its fix. The last column names the row, test or run that covers the
+finding, and says so where that coverage is not built yet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 34 24
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - The second integrator's output common mode has no restoring path. Reservoir plates that
+       follow the droop move about 1.2 mV a cycle through the outputs, which passes 60 mV by
+       cycle 52 and starves the comparator at ss_cold.
+     - high
+     - Ccm2 of 100 fF on each output of the second integrator is connected on p1d and reset to
+       VCM on p2. The Cs2 bottom plates go to VCM. Each reservoir is two antiparallel cap_cmim
+       halves, and the schematic's wire loads include the MIM bottom-plate capacitance. The
+       budget script states the common-mode charge per cycle at 1.08 V, 1.32 V, sf and fs.
+     - The cm_drift row at every corner, and ``design/budget.py``. The sf and fs crossings
+       outside CI are not run yet.
+   * - R2
+     - The reservoir collapses at ff_hot. A 3 to 4 pF reservoir ends p2 at 0.29 to 0.42 V,
+       below the 0.5 V that a 0.3 V differential output needs, and the edge gain falls to 18 dB.
+     - high
+     - The reservoirs are sized from ff_hot for at least 0.5 V at the end of integration, and
+       the fia_gain bench prints that voltage. The power budget is redrawn around the larger
+       reservoirs.
+     - The fia_gain_edge row at ff_hot, the power row at tt. The sndr row waits for the model.
+   * - R3
+     - With one configuration of kind models, nothing runs DRC or LVS on the drawn first
+       integrator or catches a layout fault.
+     - high
+     - The drawn integrator gets its layout key in the modulator configuration and a
+       configuration of kind analog of its own.
+     - Not built yet. The layout of integrator1 is open in the pending list.
+   * - R4
+     - Settling judged against the ideal density fails a sound start-up that has a small static
+       error, and never settles at 1.7 % FS.
+     - medium
+     - Each 128-cycle window is judged against the run's own density over cycles 194 to 449.
+     - The settling row, and ``tests/test_measure.py`` (a known static error and a known
+       start-up).
+   * - R5
+     - The offset bench reads low by the integrator leakage, so a 3 % FS offset read over 400
+       cycles reads 1.1 % FS.
+     - medium
+     - The offset is read over the first 16 cycles after RESET and corrected by the leakage
+       that the same deck measures.
+     - The offset_mismatch row, and the unit test of the offset measurement with a known leak.
+   * - R6
+     - The .ac and .noise benches have no operating point, because the virtual grounds and the
+       reservoir plates have no DC path.
+     - medium
+     - Each floating node gets a labelled bench-only DC path, the loop is broken on both sides,
+       and the margin is checked against a transient step.
+     - The stability and noise rows, with the operating point printed in each log.
+   * - R7
+     - No bench gives the model the second FIA's gain, and SNDR falls to 73 dB with FIA2 at
+       20 dB.
+     - medium
+     - Both FIAs are designed for 30 dB at full droop, and the model's characterisation runs a
+       gain deck on integrator2 too.
+     - Not built yet. The model is open in the pending list.
+   * - R8
+     - The whole-modulator transient takes 14 to 20 minutes, not 10.
+     - medium
+     - One cycle is timed as soon as two blocks exist and recorded as steps per cycle. The phase
+       delays are RC sections, and both circuit faults aim at block benches.
+     - The CI wall time recorded in the README.
+   * - R9
+     - integrator1 does not fit its first area budget.
+     - low
+     - The area budget is 30,000 um² for integrator1 and 45,000 um² for the modulator.
+     - The area row, which waits for the layout.
