@@ -1,15 +1,18 @@
 Modulator at +FS/4 DC from empty reservoirs
+.include ../ip/modulator.spice
 .param period=195.3125n start=100n cycles=452
 
 * Supply ramp
 VDD vdd 0 PWL(0 0 50n {vdd})
 
 * References
-* The 50 Ohm resistors stand for the board's reference drivers
+* The 50 Ohm resistors and 1 pF capacitors stand for the board's reference drivers and the pads
 VREFP vrefp_source 0 0.9
 RREFP vrefp_source vrefp 50
+XPADP vrefp 0 cparasitic c=1p
 VREFN vrefn_source 0 0.3
 RREFN vrefn_source vrefn 50
+XPADN vrefn 0 cparasitic c=1p
 
 * Input at +FS/4 through a 1 kOhm source impedance
 VINP inp_source 0 0.675
@@ -29,16 +32,23 @@ RRESET reset_source reset 1k
 XDUT inp inn vrefp vrefn clk reset bit vdd 0 modulator
 XLOAD bit 0 cparasitic c=10f
 
+* Solve with Gear steps
+* Use Gear integration because trapezoidal steps flipped the comparator at its strobe in a third of the decisions
+.option method=gear
+
 .save v(vdd) v(clk) v(reset) v(bit) v(xdut.y1p) v(xdut.y1n) v(xdut.y2p) v(xdut.y2n) i(VDD)
-.tran 0.5n {start+cycles*period}
+.tran 0.5n {start+cycles*period} 0 20n
 
-* Mean supply power over cycles 50 to 449
-.meas tran supply_current avg i(VDD) from={start+50*period} to={start+450*period}
-.meas tran supply_level avg v(vdd) from={start+50*period} to={start+450*period}
-
+* Measure inside the control block, because a .meas card makes ngspice run the analysis twice
 .control
 run
-let power_uw = -supply_current*supply_level*1e6
+
+* Mean supply power over cycles 50 to 449
+let first = 100n + 50 * 195.3125n
+let last = 100n + 450 * 195.3125n
+meas tran supply_current avg i(VDD) from=$&first to=$&last
+meas tran supply_level avg v(vdd) from=$&first to=$&last
+let power_uw = -supply_current * supply_level * 1e6
 echo "power_uw = $&power_uw"
 
 * Write the nodes on a 0.5 ns grid for the post script
