@@ -52,24 +52,34 @@ save p1 p2 d vddcomparator#branch
 tran 0.2n 1.2u
 
 * Time each decision from the fall of p1
-* Wait for a rise of D after +1 mV and a fall after -1 mV, so that a wrong decision shows as a late one
+* Time the first crossing of D after each strobe, and count the decisions that end on the wrong level
+* Search for D from 5 ns before the fall of p1, because at ff_hot D can cross before p1 reaches mid-supply
 let half = supply/2
 let decision = 0
 let margin = 1
+let wrong = 0
 foreach cycle 2 3 4 5
   let start = first_edge + ($cycle + 0.5)*period - 5n
   meas tran p1_fall when v(p1)=$&half fall=1 td=$&start
   meas tran p2_rise when v(p2)=$&half rise=1 td=$&start
+  meas tran d_cross when v(d)=$&half cross=1 td=$&start
+  let settled = p2_rise + 5n
+  meas tran d_level find v(d) at=$&settled
   if $cycle % 2 = 0
-    meas tran d_cross when v(d)=$&half rise=1 td=$&p1_fall
+    if d_level < half
+      let wrong = wrong + 1
+    end
   else
-    meas tran d_cross when v(d)=$&half fall=1 td=$&p1_fall
+    if d_level > half
+      let wrong = wrong + 1
+    end
   end
 
   * Compare with the fall of p1 and with 5 ns after the rise of p2
   let decision = max(decision, d_cross - p1_fall)
   let margin = min(margin, p2_rise + 5n - d_cross)
 end
+echo "wrong_decisions = $&wrong"
 
 * Average the comparator and latch power over cycles 2 to 5, DAC loads included
 let start = first_edge + 2*period

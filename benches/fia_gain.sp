@@ -6,10 +6,13 @@ VSUPPLY2 VDD2 0 {vdd}
 VGROUND VSS 0 0
 
 * References through a source resistance, VCM from the project's divider
+* The 10 nF capacitors stand for the board's decoupling at the reference pins
 VREFPSRC REFPSRC 0 0.9
 VREFNSRC REFNSRC 0 0.3
 RREFP REFPSRC VREFP 50
 RREFN REFNSRC VREFN 50
+CBOARDP VREFP 0 10n
+CBOARDN VREFN 0 10n
 XVCM VREFP VREFN VCM VSS vcm_divider
 
 * Bench stand-in for the clock generator, 0.5 ns edges through 200 Ohm

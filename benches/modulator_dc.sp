@@ -6,13 +6,13 @@ Modulator at +FS/4 DC from empty reservoirs
 VDD vdd 0 PWL(0 0 50n {vdd})
 
 * References
-* The 50 Ohm resistors and 1 pF capacitors stand for the board's reference drivers and the pads
+* The 50 Ohm resistors and 10 nF capacitors stand for the board's reference drivers and their decoupling at the pins
 VREFP vrefp_source 0 0.9
 RREFP vrefp_source vrefp 50
-XPADP vrefp 0 cparasitic c=1p
+CBOARDP vrefp 0 10n
 VREFN vrefn_source 0 0.3
 RREFN vrefn_source vrefn 50
-XPADN vrefn 0 cparasitic c=1p
+CBOARDN vrefn 0 10n
 
 * Input at +FS/4 through a 1 kOhm source impedance
 VINP inp_source 0 0.675
@@ -34,7 +34,8 @@ XLOAD bit 0 cparasitic c=10f
 
 * Solve with Gear steps
 * Use Gear integration because trapezoidal steps flipped the comparator at its strobe in a third of the decisions
-.option method=gear
+* Tighten reltol to 1e-4, because runs at the default stopped with 'Timestep too small' at a reference node
+.option method=gear reltol=1e-4
 
 .save v(vdd) v(clk) v(reset) v(bit) v(xdut.y1p) v(xdut.y1n) v(xdut.y2p) v(xdut.y2n) i(VDD)
 .tran 0.5n {start+cycles*period} 0 20n
@@ -50,6 +51,10 @@ meas tran supply_current avg i(VDD) from=$&first to=$&last
 meas tran supply_level avg v(vdd) from=$&first to=$&last
 let power_uw = -supply_current * supply_level * 1e6
 echo "power_uw = $&power_uw"
+
+* Count the accepted steps for the run-time budget
+let steps_per_cycle = length(time) / 452
+echo "steps_per_cycle = $&steps_per_cycle"
 
 * Write the nodes on a 0.5 ns grid for the post script
 set wr_singlescale

@@ -5,13 +5,13 @@ First integrator offset under mismatch
 VDD vdd 0 PWL(0 0 50n {vdd})
 
 * References and common mode
-* The 50 Ohm resistors and 1 pF capacitors stand for the board's reference drivers and the pads
+* The 50 Ohm resistors and 10 nF capacitors stand for the board's reference drivers and their decoupling at the pins
 VREFP vrefp_source 0 0.9
 RREFP vrefp_source vrefp 50
-XPADP vrefp 0 cparasitic c=1p
+CBOARDP vrefp 0 10n
 VREFN vrefn_source 0 0.3
 RREFN vrefn_source vrefn 50
-XPADN vrefn 0 cparasitic c=1p
+CBOARDN vrefn 0 10n
 XVCM vrefp vrefn vcm 0 vcm_divider
 
 * Clock and phases
@@ -48,7 +48,9 @@ XINT2 y1p y1n vrefp vrefn vcm d d_b p1 p1_b p1d p1d_b p2 p2_b p2d p2d_b reset re
 XCOMPARATOR y2p y2n p1_b decide_p decide_n vdd 0 comparator
 
 * Solve with Gear steps
-.option method=gear
+* Use Gear integration because trapezoidal steps flipped the comparator at its strobe in a third of the decisions
+* Tighten reltol to 1e-4, because runs at the default stopped with 'Timestep too small' at a reference node
+.option method=gear reltol=1e-4
 .save v(y1p) v(y1n) v(clk)
 .tran 0.5n {start+56.5*period} 0 20n
 

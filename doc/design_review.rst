@@ -60,7 +60,9 @@ finding, and says so where that coverage is not built yet.
        reservoir plates have no DC path.
      - medium
      - Each floating node gets a labelled bench-only DC path, the loop is broken on both sides,
-       and the margin is checked against a transient step.
+       and the margin is checked against a transient step. The path across each Cint is
+       10 MOhm without noise, not the plan's 1 TOhm, because about 0.2 nA of leakage at 85 C
+       moves a 1 TOhm path by 0.2 V.
      - The stability and noise rows, with the operating point printed in each log.
    * - R7
      - No bench gives the model the second FIA's gain, and SNDR falls to 73 dB with FIA2 at

@@ -1,0 +1,80 @@
+# Second-order FIA delta-sigma modulator for IHP SG13G2
+
+This IP is a second-order, single-bit, fully differential switched-capacitor delta-sigma modulator. It samples at 5.12 MHz and delivers a bitstream for a 20 kHz band (oversampling ratio 128) from one 1.2 V supply. Both integrators use a floating inverter amplifier (FIA), a pair of CMOS inverters whose sources hang on a cap_cmim reservoir. The reservoir is recharged to the supply while its integrator samples and floats while the integrator transfers charge, so the amplifier draws charge only while it integrates and needs no common-mode feedback. Every block is a hand-written SPICE subcircuit in sg13_lv_nmos, sg13_lv_pmos, cap_cmim and rppd devices of the kit.
+
+## Block diagram
+
+```
+            +-------------+   y1   +-------------+   y2   +------------+  decide  +----------+
+ INP/INN -->| integrator1 |------->| integrator2 |------->| comparator |--------->| sr_latch |--+--> BIT
+            |  Cs1, Cint1 |        | Cs2, Cd2,   |        | strong-arm |          |  NAND    |  |
+            |  FIA1, 6 pF |        | Cint2, Ccm2 |        |  on p1_b   |          +----------+  |
+            +-------------+        | FIA2, 2 pF  |        +------------+                        |
+                  ^                +-------------+                                               |
+                  |  DAC a1              ^  DAC c2                                     D, D_B   |
+                  +----------------------+-----------------------------------------------------+
+ VREFP/VREFN --> vcm_divider --> VCM          CLK --> clock_generator --> p1, p1d, p2, p2d
+```
+
+The loop is
+
+    y1[n]   = y1[n-1] + a1 (x[n] - d[n])
+    y2[n+1] = y2[n] + b2 y1[n] - c2 d[n]
+    d[n+1]  = sign(y2[n+1])
+
+with a1 = 0.2, b2 = 0.5 and c2 = a1 b2 = 0.1, which gives a noise transfer function of (1 - z^-1)^2. Full scale is 0.6 V differential, set by the references VREFP = 0.9 V and VREFN = 0.3 V.
+
+## Ports
+
+| Port | Direction | Level | Notes |
+|---|---|---|---|
+| INP, INN | input | 0.6 V common mode | Full scale is 0.6 V differential |
+| VREFP, VREFN | input | 0.9 V and 0.3 V | References from the board, outside the power budget |
+| CLK | input | 0 to VDD, 5.12 MHz, 50 % duty | |
+| RESET | input | active high | Clears both integrators to VCM and holds them while high |
+| BIT | output | 0 to VDD | Sample it at the rising edge of CLK |
+| VDD, VSS | supply | 1.08 to 1.32 V | -20 to 85 C |
+
+## Blocks
+
+| Block | File | Contents |
+|---|---|---|
+| clock_generator | ip/clock_generator.spice | Cross-coupled NOR pair with rppd and cap_cmim delay sections, sharpening inverters and phase drivers |
+| integrator1 | ip/integrator1.spice | Cs1 = 1 pF, Cint1 = 5 pF, sampling and DAC switches, reset switches, FIA1 |
+| integrator2 | ip/integrator2.spice | Cs2 = 250 fF, Cd2 = 50 fF, Cint2 = 500 fF, Ccm2 = 100 fF, switches, FIA2 |
+| comparator | ip/comparator.spice | Strong-arm latch with a 0.5 um NMOS input pair and equal output buffers |
+| sr_latch | ip/sr_latch.spice | Cross-coupled NAND latch with output drivers |
+| vcm_divider | ip/vcm_divider.spice | Two 100 kOhm rppd strings and 2 pF of decoupling |
+| fia | ip/fia.spice | Two inverters, four reservoir switches and the reservoir as two antiparallel cap_cmim halves |
+| tgate | ip/tgate.spice | Transmission gate |
+| modulator | ip/modulator.spice | The blocks wired together, with the reset and output buffers |
+
+## Running it
+
+The project needs the IHP SG13G2 kit under `PDK_ROOT`, ngspice 45, Python 3 with pip, GNU make, and the `signoff` command, which judges every figure against the specification. Only a last line of SIGNOFF PASS from `signoff` is signed off. SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`.
+
+Run the whole modulator at the typical corner, which prints its density error, settling, common-mode drift and power:
+
+    make modulator
+
+Run the tests, which install what they need, run the project's own unit tests, sign off every row of the specification at its corners, and print the open items:
+
+    make test
+
+`make BENCH CORNER=NAME` runs one bench at one corner, for example `make noise CORNER=ff_hot`, and `make design` runs the design scripts under `design/`.
+
+## Benches
+
+| Bench | Deck | What it does |
+|---|---|---|
+| modulator_dc | benches/modulator_dc.sp | Whole modulator from a supply ramp and empty reservoirs, RESET for two cycles, +FS/4 DC (0.15 V differential) for 450 cycles. benches/modulator_dc_post.py samples BIT at each rising clock edge |
+| fia_gain | benches/fia_gain.sp | integrator1 loaded by integrator2, its output walked to 0 and to +0.3 V and -0.3 V by charge packets. The gain is the output step over the virtual-ground step |
+| noise | benches/noise.sp | .noise of the sampling network on p1 and of the p2 network with FIA1 at mid-droop, folded and divided by the oversampling ratio |
+| stability | benches/stability.sp | Loop gain of each FIA in its integrating network at a full and a drooped reservoir, broken on both sides at the FIA gates, and a step in the same network |
+| offset | benches/offset.sp | integrator1 under mismatch with zero input and alternating decisions for 16 cycles after RESET, read twice with opposite first decisions and once with a known input, so that gain and leakage cancel |
+| clock_generator | benches/clock_generator.sp | Phase gap, delay, overlap and power of the clock generator with its switch loads |
+| comparator | benches/comparator.sp | Decision time of the comparator and SR latch for 1 mV inputs |
+
+Density is the share of ones among cycles 50 to 449, against the ideal 0.625, and its error is given in % of the full-scale range. settle_cycles is the first cycle from which every 128-cycle window lies within 2 % FS of the run's own density over cycles 194 to 449. cm_drift_mv is the largest departure of either integrator's output common mode, sampled at the end of each of its integrating phases, from its value when RESET falls. power_uw is the mean VDD current over cycles 50 to 449 times VDD.
+
+The noise figure is an estimate from .noise, because ngspice has no periodic noise analysis and its devices are silent in a transient.
