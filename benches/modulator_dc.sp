@@ -34,11 +34,11 @@ XLOAD bit 0 cparasitic c=10f
 
 * Solve with Gear steps
 * Use Gear integration because trapezoidal steps flipped the comparator at its strobe in a third of the decisions
-* Tighten reltol to 1e-4, because runs at the default stopped with 'Timestep too small' at a reference node
+* Tighten reltol to 1e-4 and cap the step at 5 ns, because looser settings stopped with 'Timestep too small' at a clock edge
 .option method=gear reltol=1e-4
 
 .save v(vdd) v(clk) v(reset) v(bit) v(xdut.y1p) v(xdut.y1n) v(xdut.y2p) v(xdut.y2n) i(VDD)
-.tran 0.5n {start+cycles*period} 0 20n
+.tran 0.5n {start+cycles*period} 0 5n
 
 * Measure inside the control block, because a .meas card makes ngspice run the analysis twice
 .control

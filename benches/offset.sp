@@ -49,10 +49,10 @@ XCOMPARATOR y2p y2n p1_b decide_p decide_n vdd 0 comparator
 
 * Solve with Gear steps
 * Use Gear integration because trapezoidal steps flipped the comparator at its strobe in a third of the decisions
-* Tighten reltol to 1e-4, because runs at the default stopped with 'Timestep too small' at a reference node
+* Tighten reltol to 1e-4 and cap the step at 5 ns, because looser settings stopped with 'Timestep too small' at a clock edge
 .option method=gear reltol=1e-4
 .save v(y1p) v(y1n) v(clk)
-.tran 0.5n {start+56.5*period} 0 20n
+.tran 0.5n {start+56.5*period} 0 5n
 
 * Read each run 16 cycles after its release, at the end of the last p2
 * Measure inside the control block, because a .meas card makes ngspice run the analysis twice
