@@ -2,10 +2,11 @@
 
 CONFIG := signoff/modulator.toml
 CORNER ?= tt
+JOBS ?= $(shell nproc)
 PYTHON ?= python3
-BENCHES := modulator_dc fia_gain noise stability offset
+BENCHES := modulator_dc fia_gain noise stability offset clock_generator comparator
 
-.PHONY: setup modulator test design $(BENCHES)
+.PHONY: setup modulator test design plot $(BENCHES)
 
 # Install the Python packages that the project imports
 setup:
@@ -29,7 +30,12 @@ design: setup
 test: setup
 	@status=0; \
 	$(PYTHON) -m pytest -q tests || status=1; \
-	signoff run $(CONFIG) || status=1; \
+	signoff run $(CONFIG) -j $(JOBS) || status=1; \
 	echo "Open items in signoff/pending:"; \
 	cat signoff/pending; \
 	exit $$status
+
+# Plot the last whole-modulator run at one corner
+plot:
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check matplotlib
+	$(PYTHON) scripts/plot_modulator.py build/signoff/modulator.sim.modulator_dc/spec/modulator_dc/$(CORNER) "modulator_dc at $(CORNER), schematic" doc/modulator_dc_$(CORNER).png

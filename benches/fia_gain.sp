@@ -1,8 +1,9 @@
 FIA gain by charge transfer
 
 * Supplies, one for each integrator so that FIA1 power can be read
-VSUPPLY1 VDD1 0 {vdd}
-VSUPPLY2 VDD2 0 {vdd}
+* Ramp them from 0 V, so that the operating point is solved with the reservoirs empty instead of by the transient fallback
+VSUPPLY1 VDD1 0 PWL(0 0 10n {vdd})
+VSUPPLY2 VDD2 0 PWL(0 0 10n {vdd})
 VGROUND VSS 0 0
 
 * References through a source resistance, VCM from the project's divider

@@ -24,7 +24,9 @@ finding, and says so where that coverage is not built yet.
        VCM on p2. The Cs2 bottom plates go to VCM. Each reservoir is two antiparallel cap_cmim
        halves, and the schematic's wire loads include the MIM bottom-plate capacitance. The
        budget script states the common-mode charge per cycle at 1.08 V, 1.32 V, sf and fs.
-     - The cm_drift row at every corner, and ``design/budget.py``. The sf and fs crossings
+     - The cm_drift row at every corner, and ``design/budget.py``. The row is met at tt and
+       missed at ss_cold and ff_hot, where the first integrator has no restoring path of its own
+       (see the design note on the first integrator's common mode). The sf and fs crossings
        outside CI are not run yet.
    * - R2
      - The reservoir collapses at ff_hot. A 3 to 4 pF reservoir ends p2 at 0.29 to 0.42 V,
@@ -76,7 +78,9 @@ finding, and says so where that coverage is not built yet.
      - medium
      - One cycle is timed as soon as two blocks exist and recorded as steps per cycle. The phase
        delays are RC sections, and both circuit faults aim at block benches.
-     - The CI wall time recorded in the README.
+     - The CI wall time and the steps per cycle recorded in the README. The run takes about
+       450 accepted steps a cycle and 31 to 34 minutes a corner, about twice the budget, because
+       looser solver settings stop at clock edges.
    * - R9
      - integrator1 does not fit its first area budget.
      - low

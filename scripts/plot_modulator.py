@@ -53,7 +53,7 @@ def main():
     axes[2].legend(loc="lower right")
     figure.suptitle(title)
     figure.tight_layout()
-    figure.savefig(output, dpi=90)
+    figure.savefig(output, dpi=72)
     print(f"plot: wrote {output}", flush=True)
     return 0
 

@@ -78,3 +78,52 @@ Run the tests, which install what they need, run the project's own unit tests, s
 Density is the share of ones among cycles 50 to 449, against the ideal 0.625, and its error is given in % of the full-scale range. settle_cycles is the first cycle from which every 128-cycle window lies within 2 % FS of the run's own density over cycles 194 to 449. cm_drift_mv is the largest departure of either integrator's output common mode, sampled at the end of each of its integrating phases, from its value when RESET falls. power_uw is the mean VDD current over cycles 50 to 449 times VDD.
 
 The noise figure is an estimate from .noise, because ngspice has no periodic noise analysis and its devices are silent in a transient.
+
+## Results
+
+Every figure below comes from `signoff run signoff/modulator.toml` of 25 December 2026 on the schematic, with estimated wire loads and junction areas. No block is drawn yet, so no figure comes from an extracted layout, and the model does not exist yet. The whole-modulator figures come from the 450-cycle transient of the complete circuit on transistors at each corner.
+
+| Row | Limit | tt | ss_cold | ff_hot | Status |
+|---|---|---|---|---|---|
+| density_typical (% FS) | at most 2 | 0.00 | | | met |
+| density (% FS) | at most 2 | 0.00 | 0.00 | 0.00 | met |
+| settling (cycles) | at most 50 | 0 | 0 | 0 | met |
+| cm_drift (mV) | at most 60 | 50.0 | 101.2 | 90.3 | open |
+| power (uW) | at most 40 | 25.7 | | | met |
+| fia_gain_mid (dB) | at least 30 | 36.7 | 37.3 | 34.6 | met |
+| fia_gain_edge (dB) | at least 24 | 36.4 | 37.8 | 31.4 | met |
+| noise at 85 C (uV rms, estimate from .noise) | at most 25 | 13.9 | 13.5 | 14.4 | met |
+| stability (deg) | at least 60 | 101.4 | 95.8 | 104.3 | met |
+| offset_mismatch, worst of 10 samples (% FS) | at most 2 | 0.12 | | | met |
+| sndr on the model (dB) | at least 74 | | | | not built |
+| agreement of model and transistors (% FS) | at most 1 | | | | not built |
+
+The bitstream holds exactly 250 ones in cycles 50 to 449 at every corner, which is the ideal density of 0.625. The common-mode row is missed at ss_cold and ff_hot. The first integrator has no restoring path of its own, so its output common mode settles up to 75 mV below VCM, and the second integrator's settles 90 mV from its release value at ff_hot. The fix needs a review of the architecture first. The bench plot below shows the run at tt.
+
+![Whole modulator at tt](doc/modulator_dc_tt.png)
+
+scripts/plot_modulator.py draws this plot from a run's waveform table (`make plot CORNER=tt` after `make modulator`).
+
+### Block figures
+
+These figures are printed by the same benches beside the rows.
+
+| Figure | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| FIA1 reservoir at the end of p2 (V) | 0.80 | 0.84 | 0.73 |
+| FIA1 power in the fia_gain bench (uW) | 14.9 | 8.6 | 21.7 |
+| FIA2 power in the fia_gain bench (uW) | 4.6 | 2.4 | 6.9 |
+| Clock gap tn (ns) | 4.03 | 6.02 | 3.10 |
+| Clock delay td (ns) | 0.98 | 1.49 | 0.76 |
+| Clock generator power with its estimated switch loads (uW) | 12.4 | 10.8 | 14.6 |
+| Comparator decision after the fall of p1 (ns) | 1.06 | 1.49 | 0.78 |
+
+The clock and comparator figures come from `signoff sim` runs of their benches on 25 December 2026, because no row uses those benches. At ff_hot the comparator follows the previous input for an input of 1 mV alternating in sign, which stays open in the design notes.
+
+### Run time
+
+The whole-modulator transient takes about 450 accepted steps a cycle and 31 to 34 minutes a corner on one core of this machine while the other benches share it, against the plan's budget of 15 minutes. Looser solver settings were faster but stopped with 'Timestep too small' at clock edges, as the design notes describe. The sign-off run of all rows at all corners took about 31 minutes of wall time on 8 cores.
+
+## Open items
+
+`signoff/pending` lists every row that is not met and every part of the specification that is not built yet: the real-number model and its agreement bench, the layout of integrator1 with its configuration of kind analog, the planted faults, and the block runs at the crossings of the ranges outside CI. The design review is kept in doc/design_review.rst, and each design failure met so far has a short note with its cause and fix in doc/notes/.

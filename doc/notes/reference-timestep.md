@@ -1,7 +1,7 @@
-# Time step too small in the clock generator's RC edges
+# Time step too small in the whole-modulator run
 
-Runs of the whole modulator and of the offset bench stopped with 'Timestep too small' after 5 to 22 us, naming node vrefp or vrefn. In the offset bench 4 of 10 mismatch samples at tt stopped this way.
+Runs of the whole modulator and of the offset bench stopped with 'Timestep too small' after 1 to 26 us, most often naming node vrefp or vrefn. In the offset bench 2 to 4 of 10 mismatch samples at tt stopped this way. Each stop came within a few ns of a clock edge, while the comparator and the clock generator switched, and it came at the same time point whatever the integration method or matrix solver.
 
-Cause. The named node is not where the trouble starts. A dump of every node at the stop, at tt and at ff_hot, showed the first sharpening inverter of the clock generator's gap delay in the middle of its RC edge while the reference nodes were still. The same runs passed with ideal resistors in place of the four rppd delay resistors, so the Newton iteration fails on the rppd model in a moving RC section. Gear integration, gmin, rshunt, rppd split into four segments and 1 nF at the reference pins did not remove the stop.
+Cause. After the stop every node and device current in the circuit was NaN, so the named node is only the first free node in the netlist. One of the compiled device models returns NaN on some Newton iterate at a switching edge, and the run cannot recover. Removing the comparator, or driving the integrators from ideal phase sources, avoided the stop in one reproducing case, and so did small changes to the comparator's wire loads, so the trigger is a particular state rather than one device.
 
-Fix. The transient benches of the modulator and the first integrator add 0.1 fF from every node to ground (cshunt), which is far below every estimated wire load. The failing runs at tt and ff_hot then passed the points where they had stopped. The reference pins also carry 10 nF of board decoupling behind their 50 Ohm drivers, as a board would.
+Fix. The whole-modulator and offset benches use Gear integration with reltol of 1e-4 and steps of at most 5 ns, which the project's tool notes on ngspice also recommend. With these settings the 450-cycle run passed at tt, ss_cold and ff_hot. These did not help, each stopping at one corner or more: trapezoidal integration with trtol 20, Gear with the default reltol, abstol 1e-10 with vntol 1e-5, cshunt 1e-16, rshunt 1e12 and 1e9, gmin 1e-10, KLU, 1 nF or 10 nF at the reference pins, a 1 Ohm and 1 nF supply, the DAC levels through transmission gates, and ideal resistors in the clock generator's delays. The reference pins keep 10 nF of board decoupling behind their 50 Ohm drivers. The settings cost 31 to 34 minutes a corner with up to ten runs sharing the eight cores, about twice the plan's budget of 15 minutes a run.
