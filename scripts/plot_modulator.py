@@ -9,9 +9,11 @@ matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
 import numpy as np  # noqa: E402
 
-sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), ".."))
+ROOT = os.path.join(os.path.dirname(os.path.abspath(__file__)), "..")
+sys.path.insert(0, ROOT)
+sys.path.insert(0, os.path.join(ROOT, "benches"))
 
-from benches.modulator_dc_post import VECTORS  # noqa: E402
+from modulator_dc_post import VECTORS  # noqa: E402
 from measure.bitstream import LAST_CYCLE, WINDOW, clock_edges, decisions  # noqa: E402
 from measure.waveforms import read_table, sample  # noqa: E402
 
