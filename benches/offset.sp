@@ -50,9 +50,9 @@ XCOMPARATORP y2p 0 cparasitic c=3f
 XCOMPARATORN y2n 0 cparasitic c=3f
 
 * Solve with Gear steps
-* Use Gear integration because trapezoidal steps flipped the comparator at its strobe in a third of the decisions
-* Tighten reltol to 1e-4 and cap the step at 5 ns, because looser settings stopped with 'Timestep too small' at a clock edge
+* Use the whole-modulator bench's settings, because looser ones stopped with 'Timestep too small' at a clock edge
 .option method=gear reltol=1e-4
+
 .save v(y1p) v(y1n) v(clk)
 .tran 0.5n {start+56.5*period} 0 5n
 

@@ -79,8 +79,8 @@ finding, and says so where that coverage is not built yet.
      - One cycle is timed as soon as two blocks exist and recorded as steps per cycle. The phase
        delays are RC sections, and both circuit faults aim at block benches.
      - The CI wall time and the steps per cycle recorded in the README. The run takes about
-       450 accepted steps a cycle and 31 to 34 minutes a corner, about twice the budget, because
-       looser solver settings stop at clock edges.
+       450 accepted steps a cycle and 23 minutes a corner in the sign-off run, half again the
+       budget, because looser solver settings stop at clock edges.
    * - R9
      - integrator1 does not fit its first area budget.
      - low

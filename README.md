@@ -122,7 +122,7 @@ The clock and comparator figures come from `signoff sim` runs of their benches o
 
 ### Run time
 
-The whole-modulator transient takes about 450 accepted steps a cycle and 31 to 34 minutes a corner on one core of this machine while the other benches share it, against the plan's budget of 15 minutes. Looser solver settings were faster but stopped with 'Timestep too small' at clock edges, as the design notes describe. The sign-off run of all rows at all corners took about 31 minutes of wall time on 8 cores.
+The whole-modulator transient takes about 450 accepted steps a cycle. In the sign-off run it took 23 minutes a corner on one core each, with the three corners and the other benches sharing 8 cores, against the plan's budget of 15 minutes a run. Looser solver settings were faster but stopped with 'Timestep too small' at clock edges, as the design notes describe. The sign-off run of all rows at all corners took 23.5 minutes of wall time on 8 cores, and CI as a whole the same.
 
 ## Open items
 
