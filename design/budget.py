@@ -479,7 +479,4 @@ def main():
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except SimulationError as error:
-        simulator.fail(SCRIPT, error)
+    simulator.run_script(SCRIPT, main)

@@ -283,7 +283,4 @@ def main():
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except (simulator.SimulationError, ValueError) as error:
-        simulator.fail(SCRIPT, error)
+    simulator.run_script(SCRIPT, main)

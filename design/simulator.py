@@ -163,3 +163,11 @@ def read_csv(path):
 def fail(script, error):
     print(f"{script}: FAILED: {error}", file=sys.stderr, flush=True)
     sys.exit(1)
+
+
+def run_script(script, main):
+    """Run a design script's main and stop with a message when a simulation or a table fails."""
+    try:
+        main()
+    except (SimulationError, ValueError) as error:
+        fail(script, error)

@@ -4,7 +4,9 @@ Design review
 The plan of the modulator was reviewed before design work by reviewers who had only the
 specification, the plan and the locked limits. Each finding below was worked through a failing
 case, and the plan now carries its fix. The last column names the row, test or run that covers the
-finding, and says so where that coverage is not built yet.
+finding, and says so where that coverage is not built yet. Figures in the failing cases are the
+reviewers' hand calculations. Figures in the last column come from the sign-off run of
+25 December 2026 on the schematic.
 
 .. list-table::
    :header-rows: 1
