@@ -66,7 +66,7 @@ XWCOMPP OUT2P VSS cparasitic c=10f
 XWCOMPN OUT2N VSS cparasitic c=10f
 
 .tran 0.5n 2244.4n
-.save v(OUT1P) v(OUT1N) v(xint1.sump) v(xint1.sumn) v(xint1.xfia.rt) v(xint1.xfia.rb)
+.save v(OUT1P) v(OUT1N) v(xint1.sump) v(xint1.sumn) v(xint1.rt) v(xint1.rb)
 + v(OUT2P) v(OUT2N) v(xint2.sump) v(xint2.sumn) v(xint2.xfia.rt) v(xint2.xfia.rb) i(VSUPPLY1) i(VSUPPLY2) v(VDD1) v(VDD2)
 
 .control
@@ -87,7 +87,7 @@ while n < 11
   let k = floor((n * period + 192e-9) / step + 0.5)
   let out1[n] = v(out1p)[k] - v(out1n)[k]
   let ground1[n] = v(xint1.sumn)[k] - v(xint1.sump)[k]
-  let reservoir1[n] = v(xint1.xfia.rt)[k] - v(xint1.xfia.rb)[k]
+  let reservoir1[n] = v(xint1.rt)[k] - v(xint1.rb)[k]
   let k = floor(((n + 1) * period + 94e-9) / step + 0.5)
   let out2[n + 1] = v(out2p)[k] - v(out2n)[k]
   let ground2[n + 1] = v(xint2.sumn)[k] - v(xint2.sump)[k]

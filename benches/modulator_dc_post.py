@@ -5,9 +5,12 @@ import sys
 
 sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), ".."))
 
-from measure.bitstream import (LAST_CYCLE, clock_edges, common_mode_drift_mv, decisions, density,
+from measure.bitstream import (LAST_CYCLE, clock_edges, common_mode, common_mode_drift_mv, decisions, density,
                                density_error_pct, settle_cycles)
 from measure.waveforms import MeasurementError, crossings, read_table
+
+# Sample each common mode 1 ns before the clock edge that ends its integrating phase
+AHEAD = 1e-9
 
 VECTORS = ["time", "v(vdd)", "v(clk)", "v(reset)", "v(bit)",
            "v(xdut.y1p)", "v(xdut.y1n)", "v(xdut.y2p)", "v(xdut.y2n)"]
@@ -29,11 +32,11 @@ def figures(path):
         raise MeasurementError("RESET never falls")
     release = float(releases[0])
 
-    # Integrator 1 integrates on p2, which ends at the rising clock edge
-    drift1 = common_mode_drift_mv(time, table["v(xdut.y1p)"], table["v(xdut.y1n)"], rising, release)
+    # Sample integrator 1 at the end of p2, just before the rising clock edge
+    drift1 = common_mode_drift_mv(time, table["v(xdut.y1p)"], table["v(xdut.y1n)"], rising - AHEAD, release)
 
-    # Integrator 2 integrates on p1, which ends at the falling clock edge
-    drift2 = common_mode_drift_mv(time, table["v(xdut.y2p)"], table["v(xdut.y2n)"], falling, release)
+    # Sample integrator 2 at the end of p1, just before the falling clock edge and the strobe
+    drift2 = common_mode_drift_mv(time, table["v(xdut.y2p)"], table["v(xdut.y2n)"], falling - AHEAD, release)
 
     return {
         "density": density(bits),
@@ -42,6 +45,8 @@ def figures(path):
         "cm_drift_mv": max(drift1, drift2),
         "cm_drift1_mv": drift1,
         "cm_drift2_mv": drift2,
+        "cm1_release_v": common_mode(time, table["v(xdut.y1p)"], table["v(xdut.y1n)"], release),
+        "cm2_release_v": common_mode(time, table["v(xdut.y2p)"], table["v(xdut.y2n)"], release),
         "ones": int(bits.sum()),
     }
 

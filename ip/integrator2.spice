@@ -44,19 +44,29 @@ XCIN SUMN OUTN cap_cmim w=18.3u l=18.3u
 
 * Restore output common mode through Ccm2
 * Keep the bottom plate on VSS, where its substrate capacitance does no harm
-* Use 1 um gates, which settle the 100 fF within 3 ns at ss_cold
-XC1P OUTP CMP p1d p1d_b VDD VSS tgate wn=1u wp=1u l=0.25u
-XC2P CMP VCM p2 p2_b VDD VSS tgate wn=1u wp=1u l=0.25u
-XCCP CMP VSS cap_cmim w=8.16u l=8.16u
+* Make it 400 fF, because the comparator's gate charge at each strobe lands here too
+* Use 2 um gates, which settle the 400 fF within 6 ns at ss_cold
+XC1P OUTP CMP p1d p1d_b VDD VSS tgate wn=2u wp=2u l=0.25u
+XC2P CMP VCM p2 p2_b VDD VSS tgate wn=2u wp=2u l=0.25u
+XCCP CMP VSS cap_cmim w=16.3u l=16.3u
 
-XC1N OUTN CMN p1d p1d_b VDD VSS tgate wn=1u wp=1u l=0.25u
-XC2N CMN VCM p2 p2_b VDD VSS tgate wn=1u wp=1u l=0.25u
-XCCN CMN VSS cap_cmim w=8.16u l=8.16u
+XC1N OUTN CMN p1d p1d_b VDD VSS tgate wn=2u wp=2u l=0.25u
+XC2N CMN VCM p2 p2_b VDD VSS tgate wn=2u wp=2u l=0.25u
+XCCN CMN VSS cap_cmim w=16.3u l=16.3u
 
-* Amplifier, enabled on p1d and recharged on p2
+* Gate the enable with RESET_B
+* Hold FIA2 off during RESET, so that the reset switches hold the summing nodes and outputs at VCM against nothing
+XENABLENA enable_b p1d enable_stack VSS sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XENABLENB enable_stack RESET_B VSS VSS sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XENABLEPA enable_b p1d VDD VDD sg13_lv_pmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XENABLEPB enable_b RESET_B VDD VDD sg13_lv_pmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XENABLEN enable enable_b VSS VSS sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XENABLEP enable enable_b VDD VDD sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+
+* Amplifier, enabled on p1d outside RESET and recharged on p2
 * Give FIA2 Cres2 = 2 pF in 25.8 um halves and devices of FIA1's kind at a quarter of its width
 * Keep the NMOS at 6 um, because 2.7 um by 8 um devices drew 4.8 uW, above the budget of 4.6 uW
-XFIA SUMN SUMP OUTP OUTN p1d p1d_b p2 p2_b VDD VSS fia wnmos=2u lnmos=6u wpmos=4u lpmos=0.5u wres=25.8u wswitch=1.5u
+XFIA SUMN SUMP OUTP OUTN enable enable_b p2 p2_b VDD VSS fia wnmos=2u lnmos=6u wpmos=4u lpmos=0.5u wres=25.8u wswitch=1.5u
 
 * Reset to VCM
 * Use 1 um gates, enough against the small FIA2 and the 300 fF of packets
@@ -78,4 +88,6 @@ XWOUTP OUTP VSS cparasitic c=21f
 XWOUTN OUTN VSS cparasitic c=21f
 XWCMP CMP VSS cparasitic c=3f
 XWCMN CMN VSS cparasitic c=3f
+XWENABLE enable VSS cparasitic c=2f
+XWENABLEB enable_b VSS cparasitic c=2f
 .ends integrator2

@@ -52,12 +52,17 @@ def settle_cycles(bits):
     return int(misses[-1] + 1)
 
 
+def common_mode(time, positive, negative, at):
+    """Output common mode at one instant."""
+    return float(np.mean(sample(time, positive, [at]) + sample(time, negative, [at]))) / 2
+
+
 def common_mode_drift_mv(time, positive, negative, sample_times, release_time):
     """Largest departure of the output common mode at sample_times from its value at release_time."""
     sample_times = np.asarray(sample_times, dtype=float)
     sample_times = sample_times[sample_times > release_time]
     if sample_times.size == 0:
         raise MeasurementError("no integrating phase ends after the release of RESET")
-    start = float(np.mean(sample(time, positive, [release_time]) + sample(time, negative, [release_time]))) / 2
+    start = common_mode(time, positive, negative, release_time)
     common = (sample(time, positive, sample_times) + sample(time, negative, sample_times)) / 2
     return 1000.0 * float(np.max(np.abs(common - start)))
