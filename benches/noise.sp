@@ -1,6 +1,5 @@
 Input-referred thermal noise of the first integrator
 .include ../ip/tgate.spice
-.include ../ip/fia.spice
 .param vres={vdd-0.2}
 
 * Supply, references and common mode
@@ -18,55 +17,136 @@ VOFF off 0 0
 XVCM vrefp vrefn vcm 0 vcm_divider
 
 * Sampling network on p1
-* Copy integrator1's Cs1 with its input and top-plate switches and wire loads
-XS1P inp bot1p on off vdd 0 tgate wn=12u wp=12u l=0.25u
-XS1N inn bot1n on off vdd 0 tgate wn=12u wp=12u l=0.25u
-XS3P top1p vcm on off vdd 0 tgate wn=12u wp=12u l=0.25u
-XS3N top1n vcm on off vdd 0 tgate wn=12u wp=12u l=0.25u
-XS4P top1p open1p off on vdd 0 tgate wn=12u wp=12u l=0.25u
-XS4N top1n open1n off on vdd 0 tgate wn=12u wp=12u l=0.25u
-XS2P vrefp bot1p off on vdd 0 tgate wn=12u wp=12u l=0.25u
-XS2N vrefn bot1n off on vdd 0 tgate wn=12u wp=12u l=0.25u
-XCS1P top1p bot1p cap_cmim w=25.8u l=25.8u
-XCS1N top1n bot1n cap_cmim w=25.8u l=25.8u
-XWBOT1P bot1p 0 cparasitic c=17f
-XWBOT1N bot1n 0 cparasitic c=17f
-XWTOP1P top1p 0 cparasitic c=5f
-XWTOP1N top1n 0 cparasitic c=5f
+* Copy integrator1's p1 network under its own instance names with the suffix _1s, so that a test can hold every size to the cell
+XS1P_1s inp bot1p on off vdd 0 tgate wn=12u wp=12u l=0.25u
+XS3P_1s top1p vcm on off vdd 0 tgate wn=12u wp=12u l=0.25u
+XS4P_1s top1p open1p off on vdd 0 tgate wn=12u wp=12u l=0.25u
+XS2P_1s vrefp bot1p off on vdd 0 tgate wn=12u wp=12u l=0.25u
+XCSP1_1s top1p bot1p cap_cmim w=12.9u l=12.9u
+XCSP2_1s top1p bot1p cap_cmim w=12.9u l=12.9u
+XCSP3_1s top1p bot1p cap_cmim w=12.9u l=12.9u
+XCSP4_1s top1p bot1p cap_cmim w=12.9u l=12.9u
+XWBOTP_1s bot1p 0 cparasitic c=17f
+XWTOPP_1s top1p 0 cparasitic c=5f
+
+XS1N_1s inn bot1n on off vdd 0 tgate wn=12u wp=12u l=0.25u
+XS3N_1s top1n vcm on off vdd 0 tgate wn=12u wp=12u l=0.25u
+XS4N_1s top1n open1n off on vdd 0 tgate wn=12u wp=12u l=0.25u
+XS2N_1s vrefn bot1n off on vdd 0 tgate wn=12u wp=12u l=0.25u
+XCSN1_1s top1n bot1n cap_cmim w=12.9u l=12.9u
+XCSN2_1s top1n bot1n cap_cmim w=12.9u l=12.9u
+XCSN3_1s top1n bot1n cap_cmim w=12.9u l=12.9u
+XCSN4_1s top1n bot1n cap_cmim w=12.9u l=12.9u
+XWBOTN_1s bot1n 0 cparasitic c=17f
+XWTOPN_1s top1n 0 cparasitic c=5f
 
 * Integrating network on p2 with FIA1 at mid-droop
-* Copy integrator1's p2 network, loaded by Cs2 of integrator2
-XS2P2 vrefp bot2p on off vdd 0 tgate wn=12u wp=12u l=0.25u
-XS2N2 vrefn bot2n on off vdd 0 tgate wn=12u wp=12u l=0.25u
-XS4P2 top2p sum2p on off vdd 0 tgate wn=12u wp=12u l=0.25u
-XS4N2 top2n sum2n on off vdd 0 tgate wn=12u wp=12u l=0.25u
-XS3P2 top2p vcm off on vdd 0 tgate wn=12u wp=12u l=0.25u
-XS3N2 top2n vcm off on vdd 0 tgate wn=12u wp=12u l=0.25u
-XCS2P top2p bot2p cap_cmim w=25.8u l=25.8u
-XCS2N top2n bot2n cap_cmim w=25.8u l=25.8u
-XCI2P sum2p out2p cap_cmim w=57.7u l=57.7u
-XCI2N sum2n out2n cap_cmim w=57.7u l=57.7u
-XRS2P sum2p vcm off on vdd 0 tgate wn=8u wp=8u l=0.25u
-XRS2N sum2n vcm off on vdd 0 tgate wn=8u wp=8u l=0.25u
-XRO2P out2p vcm off on vdd 0 tgate wn=8u wp=8u l=0.25u
-XRO2N out2n vcm off on vdd 0 tgate wn=8u wp=8u l=0.25u
-XWBOT2P bot2p 0 cparasitic c=17f
-XWBOT2N bot2n 0 cparasitic c=17f
-XWSUM2P sum2p 0 cparasitic c=5f
-XWSUM2N sum2n 0 cparasitic c=5f
-XWOUT2P out2p 0 cparasitic c=70f
-XWOUT2N out2n 0 cparasitic c=70f
-XLOADP out2p loadp on off vdd 0 tgate wn=4u wp=4u l=0.25u
-XLOADN out2n loadn on off vdd 0 tgate wn=4u wp=4u l=0.25u
-XCLOADP loadp vcm cap_cmim w=12.9u l=12.9u
-XCLOADN loadn vcm cap_cmim w=12.9u l=12.9u
-XFIA sum2n sum2p out2p out2n on off off on vdd 0 fia
+* Copy integrator1's p2 network under its own instance names with the suffix _1i
+XS2P_1i vrefp bot2p on off vdd 0 tgate wn=12u wp=12u l=0.25u
+XS3P_1i top2p vcm off on vdd 0 tgate wn=12u wp=12u l=0.25u
+XS4P_1i top2p sum2p on off vdd 0 tgate wn=12u wp=12u l=0.25u
+XCSP1_1i top2p bot2p cap_cmim w=12.9u l=12.9u
+XCSP2_1i top2p bot2p cap_cmim w=12.9u l=12.9u
+XCSP3_1i top2p bot2p cap_cmim w=12.9u l=12.9u
+XCSP4_1i top2p bot2p cap_cmim w=12.9u l=12.9u
+XCIP1_1i sum2p out2p cap_cmim w=12.9u l=12.9u
+XCIP2_1i sum2p out2p cap_cmim w=12.9u l=12.9u
+XCIP3_1i sum2p out2p cap_cmim w=12.9u l=12.9u
+XCIP4_1i sum2p out2p cap_cmim w=12.9u l=12.9u
+XCIP5_1i sum2p out2p cap_cmim w=12.9u l=12.9u
+XCIP6_1i sum2p out2p cap_cmim w=12.9u l=12.9u
+XCIP7_1i sum2p out2p cap_cmim w=12.9u l=12.9u
+XCIP8_1i sum2p out2p cap_cmim w=12.9u l=12.9u
+XCIP9_1i sum2p out2p cap_cmim w=12.9u l=12.9u
+XCIP10_1i sum2p out2p cap_cmim w=12.9u l=12.9u
+XCIP11_1i sum2p out2p cap_cmim w=12.9u l=12.9u
+XCIP12_1i sum2p out2p cap_cmim w=12.9u l=12.9u
+XCIP13_1i sum2p out2p cap_cmim w=12.9u l=12.9u
+XCIP14_1i sum2p out2p cap_cmim w=12.9u l=12.9u
+XCIP15_1i sum2p out2p cap_cmim w=12.9u l=12.9u
+XCIP16_1i sum2p out2p cap_cmim w=12.9u l=12.9u
+XCIP17_1i sum2p out2p cap_cmim w=12.9u l=12.9u
+XCIP18_1i sum2p out2p cap_cmim w=12.9u l=12.9u
+XCIP19_1i sum2p out2p cap_cmim w=12.9u l=12.9u
+XCIP20_1i sum2p out2p cap_cmim w=12.9u l=12.9u
+XRSP_1i sum2p vcm off on vdd 0 tgate wn=8u wp=8u l=0.25u
+XROP_1i out2p vcm off on vdd 0 tgate wn=8u wp=8u l=0.25u
+XCM1P_1i out2p cm2p on off vdd 0 tgate wn=2u wp=2u l=0.25u
+XCM2P_1i cm2p vcm off on vdd 0 tgate wn=2u wp=2u l=0.25u
+XCCP_1i cm2p 0 cap_cmim w=12.9u l=12.9u
+
+XS2N_1i vrefn bot2n on off vdd 0 tgate wn=12u wp=12u l=0.25u
+XS3N_1i top2n vcm off on vdd 0 tgate wn=12u wp=12u l=0.25u
+XS4N_1i top2n sum2n on off vdd 0 tgate wn=12u wp=12u l=0.25u
+XCSN1_1i top2n bot2n cap_cmim w=12.9u l=12.9u
+XCSN2_1i top2n bot2n cap_cmim w=12.9u l=12.9u
+XCSN3_1i top2n bot2n cap_cmim w=12.9u l=12.9u
+XCSN4_1i top2n bot2n cap_cmim w=12.9u l=12.9u
+XCIN1_1i sum2n out2n cap_cmim w=12.9u l=12.9u
+XCIN2_1i sum2n out2n cap_cmim w=12.9u l=12.9u
+XCIN3_1i sum2n out2n cap_cmim w=12.9u l=12.9u
+XCIN4_1i sum2n out2n cap_cmim w=12.9u l=12.9u
+XCIN5_1i sum2n out2n cap_cmim w=12.9u l=12.9u
+XCIN6_1i sum2n out2n cap_cmim w=12.9u l=12.9u
+XCIN7_1i sum2n out2n cap_cmim w=12.9u l=12.9u
+XCIN8_1i sum2n out2n cap_cmim w=12.9u l=12.9u
+XCIN9_1i sum2n out2n cap_cmim w=12.9u l=12.9u
+XCIN10_1i sum2n out2n cap_cmim w=12.9u l=12.9u
+XCIN11_1i sum2n out2n cap_cmim w=12.9u l=12.9u
+XCIN12_1i sum2n out2n cap_cmim w=12.9u l=12.9u
+XCIN13_1i sum2n out2n cap_cmim w=12.9u l=12.9u
+XCIN14_1i sum2n out2n cap_cmim w=12.9u l=12.9u
+XCIN15_1i sum2n out2n cap_cmim w=12.9u l=12.9u
+XCIN16_1i sum2n out2n cap_cmim w=12.9u l=12.9u
+XCIN17_1i sum2n out2n cap_cmim w=12.9u l=12.9u
+XCIN18_1i sum2n out2n cap_cmim w=12.9u l=12.9u
+XCIN19_1i sum2n out2n cap_cmim w=12.9u l=12.9u
+XCIN20_1i sum2n out2n cap_cmim w=12.9u l=12.9u
+XRSN_1i sum2n vcm off on vdd 0 tgate wn=8u wp=8u l=0.25u
+XRON_1i out2n vcm off on vdd 0 tgate wn=8u wp=8u l=0.25u
+XCM1N_1i out2n cm2n on off vdd 0 tgate wn=2u wp=2u l=0.25u
+XCM2N_1i cm2n vcm off on vdd 0 tgate wn=2u wp=2u l=0.25u
+XCCN_1i cm2n 0 cap_cmim w=12.9u l=12.9u
+
+* FIA1
+XFIANP_1i out2n sum2n sn2 0 sg13_lv_nmos w=8u l=8u as=2.72p ad=2.72p ps=16.68u pd=16.68u
+XFIAPP1_1i out2n sum2n sp2 vdd sg13_lv_pmos w=8u l=0.5u as=2.72p ad=2.72p ps=16.68u pd=16.68u
+XFIAPP2_1i out2n sum2n sp2 vdd sg13_lv_pmos w=8u l=0.5u as=2.72p ad=2.72p ps=16.68u pd=16.68u
+XFIANN_1i out2p sum2p sn2 0 sg13_lv_nmos w=8u l=8u as=2.72p ad=2.72p ps=16.68u pd=16.68u
+XFIAPN1_1i out2p sum2p sp2 vdd sg13_lv_pmos w=8u l=0.5u as=2.72p ad=2.72p ps=16.68u pd=16.68u
+XFIAPN2_1i out2p sum2p sp2 vdd sg13_lv_pmos w=8u l=0.5u as=2.72p ad=2.72p ps=16.68u pd=16.68u
+XRCHN_1i rb2 off 0 0 sg13_lv_nmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XRCHP_1i rt2 on vdd vdd sg13_lv_pmos w=8u l=0.13u as=2.72p ad=2.72p ps=16.68u pd=16.68u
+XENN_1i sn2 on rb2 0 sg13_lv_nmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XENP_1i sp2 off rt2 vdd sg13_lv_pmos w=8u l=0.13u as=2.72p ad=2.72p ps=16.68u pd=16.68u
+XCRESA_1i rt2 rb2 cap_cmim w=44.7u l=44.7u
+XCRESB_1i rb2 rt2 cap_cmim w=44.7u l=44.7u
+
+* Estimated wire loads of integrator1
+XWBOTP_1i bot2p 0 cparasitic c=17f
+XWBOTN_1i bot2n 0 cparasitic c=17f
+XWSUMP_1i sum2p 0 cparasitic c=5f
+XWSUMN_1i sum2n 0 cparasitic c=5f
+XWOUTP_1i out2p 0 cparasitic c=70f
+XWOUTN_1i out2n 0 cparasitic c=70f
+XWCMP_1i cm2p 0 cparasitic c=6f
+XWCMN_1i cm2n 0 cparasitic c=6f
+XWRT_1i rt2 0 cparasitic c=46f
+XWRB_1i rb2 0 cparasitic c=46f
+XWSP_1i sp2 0 cparasitic c=5f
+XWSN_1i sn2 0 cparasitic c=5f
+
+* Cs2 of integrator2 on the first integrator's output
+XS1P_2s out2p loadp on off vdd 0 tgate wn=4u wp=4u l=0.25u
+XS1N_2s out2n loadn on off vdd 0 tgate wn=4u wp=4u l=0.25u
+XCSP_2s loadp vcm cap_cmim w=12.9u l=12.9u
+XCSN_2s loadn vcm cap_cmim w=12.9u l=12.9u
 
 * Bench-only operating point
 * Hold the reservoir with floating sources centred on VCM
 * Use 10 MOhm without noise across each Cint, because 0.2 nA of switch and junction leakage at 85 C moves a 1 TOhm path by 0.2 V
-VREST xfia.rt vcm {vres/2}
-VRESB vcm xfia.rb {vres/2}
+VREST rt2 vcm {vres/2}
+VRESB vcm rb2 {vres/2}
 RDCP sum2p out2p 10meg noisy=0
 RDCN sum2n out2n 10meg noisy=0
 
@@ -83,7 +163,7 @@ ETRANSFER transfer_diff 0 transfer_p transfer_n 1
 * Operating point of the integrating network
 op
 echo "operating point at mid-droop"
-print v(sum2p) v(out2p) v(xfia.sp) v(xfia.sn) v(vcm)
+print v(sum2p) v(out2p) v(sp2) v(sn2) v(vcm)
 
 * Sampled noise of the p1 network, which is input-referred as it stands
 noise v(sample_diff) VINP dec 20 1k 100g

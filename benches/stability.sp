@@ -21,80 +21,157 @@ VON on 0 {vdd}
 VOFF off 0 0
 
 * First FIA in the p2 network of integrator1
-* Copy integrator1's Cs1, Cint1, switches and wire loads, and load it with Cs2 of integrator2
-XS2P1 step1p bot1p on off vdd 0 tgate wn=12u wp=12u l=0.25u
-XS2N1 step1n bot1n on off vdd 0 tgate wn=12u wp=12u l=0.25u
-XS3P1 top1p vcm off on vdd 0 tgate wn=12u wp=12u l=0.25u
-XS3N1 top1n vcm off on vdd 0 tgate wn=12u wp=12u l=0.25u
-XS4P1 top1p sum1p on off vdd 0 tgate wn=12u wp=12u l=0.25u
-XS4N1 top1n sum1n on off vdd 0 tgate wn=12u wp=12u l=0.25u
-XCS1P top1p bot1p cap_cmim w=25.8u l=25.8u
-XCS1N top1n bot1n cap_cmim w=25.8u l=25.8u
-XCI1P sum1p out1p cap_cmim w=57.7u l=57.7u
-XCI1N sum1n out1n cap_cmim w=57.7u l=57.7u
-XRS1P sum1p vcm off on vdd 0 tgate wn=8u wp=8u l=0.25u
-XRS1N sum1n vcm off on vdd 0 tgate wn=8u wp=8u l=0.25u
-XRO1P out1p vcm off on vdd 0 tgate wn=8u wp=8u l=0.25u
-XRO1N out1n vcm off on vdd 0 tgate wn=8u wp=8u l=0.25u
-XWBOT1P bot1p 0 cparasitic c=17f
-XWBOT1N bot1n 0 cparasitic c=17f
-XWTOP1P top1p 0 cparasitic c=5f
-XWTOP1N top1n 0 cparasitic c=5f
-XWSUM1P sum1p 0 cparasitic c=5f
-XWSUM1N sum1n 0 cparasitic c=5f
-XWOUT1P out1p 0 cparasitic c=70f
-XWOUT1N out1n 0 cparasitic c=70f
-XLOAD1P out1p load1p on off vdd 0 tgate wn=4u wp=4u l=0.25u
-XLOAD1N out1n load1n on off vdd 0 tgate wn=4u wp=4u l=0.25u
-XCS2P load1p vcm cap_cmim w=12.9u l=12.9u
-XCS2N load1n vcm cap_cmim w=12.9u l=12.9u
-XFIA1 gate1n gate1p out1p out1n on off off on vdd 0 fia
+* Copy integrator1's p2 network under its own instance names with the suffix _1, so that a test can hold every size to the cell
+* Break the loop at the FIA1 gates, which the copy writes out device by device
+XS2P_1 step1p bot1p on off vdd 0 tgate wn=12u wp=12u l=0.25u
+XS3P_1 top1p vcm off on vdd 0 tgate wn=12u wp=12u l=0.25u
+XS4P_1 top1p sum1p on off vdd 0 tgate wn=12u wp=12u l=0.25u
+XCSP1_1 top1p bot1p cap_cmim w=12.9u l=12.9u
+XCSP2_1 top1p bot1p cap_cmim w=12.9u l=12.9u
+XCSP3_1 top1p bot1p cap_cmim w=12.9u l=12.9u
+XCSP4_1 top1p bot1p cap_cmim w=12.9u l=12.9u
+XCIP1_1 sum1p out1p cap_cmim w=12.9u l=12.9u
+XCIP2_1 sum1p out1p cap_cmim w=12.9u l=12.9u
+XCIP3_1 sum1p out1p cap_cmim w=12.9u l=12.9u
+XCIP4_1 sum1p out1p cap_cmim w=12.9u l=12.9u
+XCIP5_1 sum1p out1p cap_cmim w=12.9u l=12.9u
+XCIP6_1 sum1p out1p cap_cmim w=12.9u l=12.9u
+XCIP7_1 sum1p out1p cap_cmim w=12.9u l=12.9u
+XCIP8_1 sum1p out1p cap_cmim w=12.9u l=12.9u
+XCIP9_1 sum1p out1p cap_cmim w=12.9u l=12.9u
+XCIP10_1 sum1p out1p cap_cmim w=12.9u l=12.9u
+XCIP11_1 sum1p out1p cap_cmim w=12.9u l=12.9u
+XCIP12_1 sum1p out1p cap_cmim w=12.9u l=12.9u
+XCIP13_1 sum1p out1p cap_cmim w=12.9u l=12.9u
+XCIP14_1 sum1p out1p cap_cmim w=12.9u l=12.9u
+XCIP15_1 sum1p out1p cap_cmim w=12.9u l=12.9u
+XCIP16_1 sum1p out1p cap_cmim w=12.9u l=12.9u
+XCIP17_1 sum1p out1p cap_cmim w=12.9u l=12.9u
+XCIP18_1 sum1p out1p cap_cmim w=12.9u l=12.9u
+XCIP19_1 sum1p out1p cap_cmim w=12.9u l=12.9u
+XCIP20_1 sum1p out1p cap_cmim w=12.9u l=12.9u
+XRSP_1 sum1p vcm off on vdd 0 tgate wn=8u wp=8u l=0.25u
+XROP_1 out1p vcm off on vdd 0 tgate wn=8u wp=8u l=0.25u
+XCM1P_1 out1p cm1p on off vdd 0 tgate wn=2u wp=2u l=0.25u
+XCM2P_1 cm1p vcm off on vdd 0 tgate wn=2u wp=2u l=0.25u
+XCCP_1 cm1p 0 cap_cmim w=12.9u l=12.9u
+
+XS2N_1 step1n bot1n on off vdd 0 tgate wn=12u wp=12u l=0.25u
+XS3N_1 top1n vcm off on vdd 0 tgate wn=12u wp=12u l=0.25u
+XS4N_1 top1n sum1n on off vdd 0 tgate wn=12u wp=12u l=0.25u
+XCSN1_1 top1n bot1n cap_cmim w=12.9u l=12.9u
+XCSN2_1 top1n bot1n cap_cmim w=12.9u l=12.9u
+XCSN3_1 top1n bot1n cap_cmim w=12.9u l=12.9u
+XCSN4_1 top1n bot1n cap_cmim w=12.9u l=12.9u
+XCIN1_1 sum1n out1n cap_cmim w=12.9u l=12.9u
+XCIN2_1 sum1n out1n cap_cmim w=12.9u l=12.9u
+XCIN3_1 sum1n out1n cap_cmim w=12.9u l=12.9u
+XCIN4_1 sum1n out1n cap_cmim w=12.9u l=12.9u
+XCIN5_1 sum1n out1n cap_cmim w=12.9u l=12.9u
+XCIN6_1 sum1n out1n cap_cmim w=12.9u l=12.9u
+XCIN7_1 sum1n out1n cap_cmim w=12.9u l=12.9u
+XCIN8_1 sum1n out1n cap_cmim w=12.9u l=12.9u
+XCIN9_1 sum1n out1n cap_cmim w=12.9u l=12.9u
+XCIN10_1 sum1n out1n cap_cmim w=12.9u l=12.9u
+XCIN11_1 sum1n out1n cap_cmim w=12.9u l=12.9u
+XCIN12_1 sum1n out1n cap_cmim w=12.9u l=12.9u
+XCIN13_1 sum1n out1n cap_cmim w=12.9u l=12.9u
+XCIN14_1 sum1n out1n cap_cmim w=12.9u l=12.9u
+XCIN15_1 sum1n out1n cap_cmim w=12.9u l=12.9u
+XCIN16_1 sum1n out1n cap_cmim w=12.9u l=12.9u
+XCIN17_1 sum1n out1n cap_cmim w=12.9u l=12.9u
+XCIN18_1 sum1n out1n cap_cmim w=12.9u l=12.9u
+XCIN19_1 sum1n out1n cap_cmim w=12.9u l=12.9u
+XCIN20_1 sum1n out1n cap_cmim w=12.9u l=12.9u
+XRSN_1 sum1n vcm off on vdd 0 tgate wn=8u wp=8u l=0.25u
+XRON_1 out1n vcm off on vdd 0 tgate wn=8u wp=8u l=0.25u
+XCM1N_1 out1n cm1n on off vdd 0 tgate wn=2u wp=2u l=0.25u
+XCM2N_1 cm1n vcm off on vdd 0 tgate wn=2u wp=2u l=0.25u
+XCCN_1 cm1n 0 cap_cmim w=12.9u l=12.9u
+
+* FIA1 with its gates on the loop break
+XFIANP_1 out1n gate1n sn1 0 sg13_lv_nmos w=8u l=8u as=2.72p ad=2.72p ps=16.68u pd=16.68u
+XFIAPP1_1 out1n gate1n sp1 vdd sg13_lv_pmos w=8u l=0.5u as=2.72p ad=2.72p ps=16.68u pd=16.68u
+XFIAPP2_1 out1n gate1n sp1 vdd sg13_lv_pmos w=8u l=0.5u as=2.72p ad=2.72p ps=16.68u pd=16.68u
+XFIANN_1 out1p gate1p sn1 0 sg13_lv_nmos w=8u l=8u as=2.72p ad=2.72p ps=16.68u pd=16.68u
+XFIAPN1_1 out1p gate1p sp1 vdd sg13_lv_pmos w=8u l=0.5u as=2.72p ad=2.72p ps=16.68u pd=16.68u
+XFIAPN2_1 out1p gate1p sp1 vdd sg13_lv_pmos w=8u l=0.5u as=2.72p ad=2.72p ps=16.68u pd=16.68u
+XRCHN_1 rb1 off 0 0 sg13_lv_nmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XRCHP_1 rt1 on vdd vdd sg13_lv_pmos w=8u l=0.13u as=2.72p ad=2.72p ps=16.68u pd=16.68u
+XENN_1 sn1 on rb1 0 sg13_lv_nmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XENP_1 sp1 off rt1 vdd sg13_lv_pmos w=8u l=0.13u as=2.72p ad=2.72p ps=16.68u pd=16.68u
+XCRESA_1 rt1 rb1 cap_cmim w=44.7u l=44.7u
+XCRESB_1 rb1 rt1 cap_cmim w=44.7u l=44.7u
+
+* Estimated wire loads of integrator1
+XWBOTP_1 bot1p 0 cparasitic c=17f
+XWBOTN_1 bot1n 0 cparasitic c=17f
+XWTOPP_1 top1p 0 cparasitic c=5f
+XWTOPN_1 top1n 0 cparasitic c=5f
+XWSUMP_1 sum1p 0 cparasitic c=5f
+XWSUMN_1 sum1n 0 cparasitic c=5f
+XWOUTP_1 out1p 0 cparasitic c=70f
+XWOUTN_1 out1n 0 cparasitic c=70f
+XWCMP_1 cm1p 0 cparasitic c=6f
+XWCMN_1 cm1n 0 cparasitic c=6f
+XWRT_1 rt1 0 cparasitic c=46f
+XWRB_1 rb1 0 cparasitic c=46f
+XWSP_1 sp1 0 cparasitic c=5f
+XWSN_1 sn1 0 cparasitic c=5f
+
+* Cs2 of integrator2 on the first integrator's output
+XS1P_2s out1p load1p on off vdd 0 tgate wn=4u wp=4u l=0.25u
+XS1N_2s out1n load1n on off vdd 0 tgate wn=4u wp=4u l=0.25u
+XCSP_2s load1p vcm cap_cmim w=12.9u l=12.9u
+XCSN_2s load1n vcm cap_cmim w=12.9u l=12.9u
 
 * Second FIA in the p1 network of integrator2
-* Copy integrator2's Cs2, Cd2, Cint2, Ccm2, switches and wire loads, and load it with the comparator in reset
-XS2P2 step2p bot2p on off vdd 0 tgate wn=6u wp=6u l=0.25u
-XS2N2 step2n bot2n on off vdd 0 tgate wn=6u wp=6u l=0.25u
-XD1P2 vrefp dac2p on off vdd 0 tgate wn=1u wp=1u l=0.25u
-XD1N2 vrefn dac2n on off vdd 0 tgate wn=1u wp=1u l=0.25u
-XCS2P2 top2p bot2p cap_cmim w=12.9u l=12.9u
-XCS2N2 top2n bot2n cap_cmim w=12.9u l=12.9u
-XCD2P top2p dac2p cap_cmim w=5.77u l=5.77u
-XCD2N top2n dac2n cap_cmim w=5.77u l=5.77u
-XS3P2 top2p vcm off on vdd 0 tgate wn=4u wp=4u l=0.25u
-XS3N2 top2n vcm off on vdd 0 tgate wn=4u wp=4u l=0.25u
-XS4P2 top2p sum2p on off vdd 0 tgate wn=6u wp=6u l=0.25u
-XS4N2 top2n sum2n on off vdd 0 tgate wn=6u wp=6u l=0.25u
-XCI2P sum2p out2p cap_cmim w=18.3u l=18.3u
-XCI2N sum2n out2n cap_cmim w=18.3u l=18.3u
-XC1P2 out2p cm2p on off vdd 0 tgate wn=1u wp=1u l=0.25u
-XC1N2 out2n cm2n on off vdd 0 tgate wn=1u wp=1u l=0.25u
-XCC2P cm2p 0 cap_cmim w=8.16u l=8.16u
-XCC2N cm2n 0 cap_cmim w=8.16u l=8.16u
-XRS2P sum2p vcm off on vdd 0 tgate wn=1u wp=1u l=0.25u
-XRS2N sum2n vcm off on vdd 0 tgate wn=1u wp=1u l=0.25u
-XRO2P out2p vcm off on vdd 0 tgate wn=1u wp=1u l=0.25u
-XRO2N out2n vcm off on vdd 0 tgate wn=1u wp=1u l=0.25u
-XWBOT2P bot2p 0 cparasitic c=8f
-XWBOT2N bot2n 0 cparasitic c=8f
-XWDAC2P dac2p 0 cparasitic c=3f
-XWDAC2N dac2n 0 cparasitic c=3f
-XWTOP2P top2p 0 cparasitic c=5f
-XWTOP2N top2n 0 cparasitic c=5f
-XWCM2P cm2p 0 cparasitic c=3f
-XWCM2N cm2n 0 cparasitic c=3f
-XWSUM2P sum2p 0 cparasitic c=3f
-XWSUM2N sum2n 0 cparasitic c=3f
-XWOUT2P out2p 0 cparasitic c=21f
-XWOUT2N out2n 0 cparasitic c=21f
+* Copy integrator2's p1 network under its own instance names with the suffix _2, and load it with the comparator in reset
+XS2P_2 step2p bot2p on off vdd 0 tgate wn=6u wp=6u l=0.25u
+XS2N_2 step2n bot2n on off vdd 0 tgate wn=6u wp=6u l=0.25u
+XD1P_2 vrefp dac2p on off vdd 0 tgate wn=1u wp=1u l=0.25u
+XD1N_2 vrefn dac2n on off vdd 0 tgate wn=1u wp=1u l=0.25u
+XCSP_2 top2p bot2p cap_cmim w=12.9u l=12.9u
+XCSN_2 top2n bot2n cap_cmim w=12.9u l=12.9u
+XCDP_2 top2p dac2p cap_cmim w=5.77u l=5.77u
+XCDN_2 top2n dac2n cap_cmim w=5.77u l=5.77u
+XS3P_2 top2p vcm off on vdd 0 tgate wn=4u wp=4u l=0.25u
+XS3N_2 top2n vcm off on vdd 0 tgate wn=4u wp=4u l=0.25u
+XS4P_2 top2p sum2p on off vdd 0 tgate wn=6u wp=6u l=0.25u
+XS4N_2 top2n sum2n on off vdd 0 tgate wn=6u wp=6u l=0.25u
+XCIP_2 sum2p out2p cap_cmim w=18.3u l=18.3u
+XCIN_2 sum2n out2n cap_cmim w=18.3u l=18.3u
+XC1P_2 out2p cm2p on off vdd 0 tgate wn=2u wp=2u l=0.25u
+XC1N_2 out2n cm2n on off vdd 0 tgate wn=2u wp=2u l=0.25u
+XC2P_2 cm2p vcm off on vdd 0 tgate wn=2u wp=2u l=0.25u
+XC2N_2 cm2n vcm off on vdd 0 tgate wn=2u wp=2u l=0.25u
+XCCP_2 cm2p 0 cap_cmim w=16.3u l=16.3u
+XCCN_2 cm2n 0 cap_cmim w=16.3u l=16.3u
+XRSP_2 sum2p vcm off on vdd 0 tgate wn=1u wp=1u l=0.25u
+XRSN_2 sum2n vcm off on vdd 0 tgate wn=1u wp=1u l=0.25u
+XROP_2 out2p vcm off on vdd 0 tgate wn=1u wp=1u l=0.25u
+XRON_2 out2n vcm off on vdd 0 tgate wn=1u wp=1u l=0.25u
+XWBOTP_2 bot2p 0 cparasitic c=8f
+XWBOTN_2 bot2n 0 cparasitic c=8f
+XWDACP_2 dac2p 0 cparasitic c=3f
+XWDACN_2 dac2n 0 cparasitic c=3f
+XWTOPP_2 top2p 0 cparasitic c=5f
+XWTOPN_2 top2n 0 cparasitic c=5f
+XWCMP_2 cm2p 0 cparasitic c=3f
+XWCMN_2 cm2n 0 cparasitic c=3f
+XWSUMP_2 sum2p 0 cparasitic c=3f
+XWSUMN_2 sum2n 0 cparasitic c=3f
+XWOUTP_2 out2p 0 cparasitic c=21f
+XWOUTN_2 out2n 0 cparasitic c=21f
 XCOMPARATOR out2p out2n off decide_p decide_n vdd 0 comparator
-XFIA2 gate2n gate2p out2p out2n on off off on vdd 0 fia wnmos=2u lnmos=6u wpmos=4u lpmos=0.5u wres=25.8u wswitch=1.5u
+XFIA_2 gate2n gate2p out2p out2n on off off on vdd 0 fia wnmos=2u lnmos=6u wpmos=4u lpmos=0.5u wres=25.8u wswitch=1.5u
 
 * Bench-only operating point
 * Hold each reservoir with floating sources centred on VCM, because a floating reservoir has no DC solution
-VRES1T xfia1.rt vcm {vres/2}
-VRES1B vcm xfia1.rb {vres/2}
-VRES2T xfia2.rt vcm {vres/2}
-VRES2B vcm xfia2.rb {vres/2}
+VRES1T rt1 vcm {vres/2}
+VRES1B vcm rb1 {vres/2}
+VRES2T xfia_2.rt vcm {vres/2}
+VRES2B vcm xfia_2.rb {vres/2}
 
 * Bench-only DC feedback across each Cint
 * Use 10 MOhm without noise, because 0.2 nA of switch and junction leakage at 85 C moves a 1 TOhm path by 0.2 V
@@ -117,7 +194,7 @@ alterparam vres = {vres_full}
 reset
 op
 echo "operating point at the full reservoir"
-print v(sum1p) v(out1p) v(xfia1.sp) v(xfia1.sn) v(sum2p) v(out2p) v(xfia2.sp) v(xfia2.sn)
+print v(sum1p) v(out1p) v(sp1) v(sn1) v(sum2p) v(out2p) v(xfia_2.sp) v(xfia_2.sn)
 ac dec 40 1k 10g
 let loop1 = -(v(sum1p) - v(sum1n)) / (v(gate1p) - v(gate1n))
 let loop2 = -(v(sum2p) - v(sum2n)) / (v(gate2p) - v(gate2n))
@@ -163,35 +240,36 @@ echo "fia1_step_overshoot_pct = $&overshoot1"
 echo "fia2_step_overshoot_pct = $&overshoot2"
 
 * Drooped reservoir
+* Name this pass's measurements apart, so that a failed one leaves no earlier value behind and voids the run
 alterparam vres = {vres_droop}
 reset
 op
 echo "operating point at the drooped reservoir"
-print v(sum1p) v(out1p) v(xfia1.sp) v(xfia1.sn) v(sum2p) v(out2p) v(xfia2.sp) v(xfia2.sn)
+print v(sum1p) v(out1p) v(sp1) v(sn1) v(sum2p) v(out2p) v(xfia_2.sp) v(xfia_2.sn)
 ac dec 40 1k 10g
-let loop1 = -(v(sum1p) - v(sum1n)) / (v(gate1p) - v(gate1n))
-let loop2 = -(v(sum2p) - v(sum2n)) / (v(gate2p) - v(gate2n))
-let gain1 = db(loop1)
-let gain2 = db(loop2)
-let phase1 = 180 / pi * cph(loop1)
-let phase2 = 180 / pi * cph(loop2)
-meas ac unity1 when gain1=0 fall=1
-meas ac unity2 when gain2=0 fall=1
-meas ac lag1 find phase1 at=unity1
-meas ac lag2 find phase2 at=unity2
-meas ac low1 find gain1 at=10k
-meas ac low2 find gain2 at=10k
-let margin1 = 180 + lag1
-let margin2 = 180 + lag2
-echo "fia1_droop_loop_db = $&low1"
-echo "fia1_droop_unity_hz = $&unity1"
-echo "fia1_droop_margin_deg = $&margin1"
-echo "fia2_droop_loop_db = $&low2"
-echo "fia2_droop_unity_hz = $&unity2"
-echo "fia2_droop_margin_deg = $&margin2"
+let loop_droop1 = -(v(sum1p) - v(sum1n)) / (v(gate1p) - v(gate1n))
+let loop_droop2 = -(v(sum2p) - v(sum2n)) / (v(gate2p) - v(gate2n))
+let gain_droop1 = db(loop_droop1)
+let gain_droop2 = db(loop_droop2)
+let phase_droop1 = 180 / pi * cph(loop_droop1)
+let phase_droop2 = 180 / pi * cph(loop_droop2)
+meas ac unity_droop1 when gain_droop1=0 fall=1
+meas ac unity_droop2 when gain_droop2=0 fall=1
+meas ac lag_droop1 find phase_droop1 at=unity_droop1
+meas ac lag_droop2 find phase_droop2 at=unity_droop2
+meas ac low_droop1 find gain_droop1 at=10k
+meas ac low_droop2 find gain_droop2 at=10k
+let margin_droop1 = 180 + lag_droop1
+let margin_droop2 = 180 + lag_droop2
+echo "fia1_droop_loop_db = $&low_droop1"
+echo "fia1_droop_unity_hz = $&unity_droop1"
+echo "fia1_droop_margin_deg = $&margin_droop1"
+echo "fia2_droop_loop_db = $&low_droop2"
+echo "fia2_droop_unity_hz = $&unity_droop2"
+echo "fia2_droop_margin_deg = $&margin_droop2"
 
 * Take the lowest of the four margins
-let lowest = min(min($full1, $full2), min(margin1, margin2))
+let lowest = min(min($full1, $full2), min(margin_droop1, margin_droop2))
 echo "phase_margin_deg = $&lowest"
 .endc
 .end
