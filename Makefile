@@ -6,7 +6,7 @@ JOBS ?= $(shell nproc)
 PYTHON ?= python3
 BENCHES := modulator_dc fia_gain noise stability offset clock_generator comparator
 
-.PHONY: setup modulator test design plot $(BENCHES)
+.PHONY: setup modulator test design plot crossings $(BENCHES)
 
 # Install the Python packages that the project imports
 setup:
@@ -39,3 +39,7 @@ test: setup
 plot:
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check matplotlib
 	$(PYTHON) scripts/plot_modulator.py build/signoff/modulator.sim.modulator_dc/spec/modulator_dc/$(CORNER) "modulator_dc at $(CORNER), schematic" doc/modulator_dc_$(CORNER).png
+
+# Run the block benches at the crossings of the specification's ranges, outside CI
+crossings: setup
+	$(PYTHON) scripts/crossings.py --jobs $(JOBS)

@@ -43,11 +43,19 @@ VINN inn_source 0 PWL(0 0.6 {start+38*period} 0.6 {start+38*period+1n} {0.6-step
 RINN inn_source inn 1k
 
 * First integrator loaded by the second
-* Load the second integrator with the comparator's input capacitance only, because the strong-arm's edges stopped one sample in ten with 'Timestep too small'
 XINT1 inp inn vrefp vrefn vcm d d_b p1 p1_b p1d p1d_b p2 p2_b p2d p2d_b reset reset_b y1p y1n vdd 0 integrator1
 XINT2 y1p y1n vrefp vrefn vcm d d_b p1 p1_b p1d p1d_b p2 p2_b p2d p2d_b reset reset_b y2p y2n vdd 0 integrator2
-XCOMPARATORP y2p 0 cparasitic c=3f
-XCOMPARATORN y2n 0 cparasitic c=3f
+
+* Comparator and latch as in the modulator
+* Leave the latch outputs unused, because the bench forces the decisions
+XCOMPARATOR y2p y2n p1_b decide_p decide_n vdd 0 comparator
+XLATCH decide_n decide_p latch_d latch_d_b vdd 0 sr_latch
+
+* Wire loads of the modulator's top level
+XWY1P y1p 0 cparasitic c=15f
+XWY1N y1n 0 cparasitic c=15f
+XWY2P y2p 0 cparasitic c=10f
+XWY2N y2n 0 cparasitic c=10f
 
 * Solve with Gear steps
 * Use the whole-modulator bench's settings, because looser ones stopped with 'Timestep too small' at a clock edge

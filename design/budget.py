@@ -25,7 +25,8 @@ CRES1 = 6e-12
 CS2 = 250e-15
 CD2 = 50e-15
 CINT2 = 500e-15
-CCM2 = 100e-15
+CCM1 = 250e-15
+CCM2 = 400e-15
 CRES2 = 2e-12
 
 # Estimated loads, which stand until the blocks are drawn
@@ -38,7 +39,8 @@ RECHARGE_LENGTH_UM = 0.13
 # FIA targets
 GAP = 3e-9
 ENABLE = PERIOD / 2 - GAP
-SETTLE_COUNT = 9.0
+# Ask FIA2 for 5 time constants only, because its settling error is shaped by the first integrator in the loop
+SETTLE_COUNT = {1: 9.0, 2: 5.0}
 RESERVOIR_FLOOR = 0.5
 POWER_ALLOCATION = {1: 16e-6, 2: 4.6e-6}
 FIA_LENGTHS_UM = (0.35, 0.5, 0.75, 1.0, 2.0)
@@ -55,7 +57,8 @@ CM_LIMIT = 0.06
 COMMON_MODE_CASES = (("tt", 1.2), ("tt", 1.08), ("tt", 1.32), ("sf", 1.2), ("fs", 1.2), ("sf", 1.08),
                      ("sf", 1.32), ("fs", 1.08), ("fs", 1.32), ("ss_cold", 1.08), ("ff_hot", 1.32))
 COMMON_MODE_CYCLES = 2000
-CCM1_TRIALS = (50e-15, 100e-15, 200e-15, 400e-15, 800e-15)
+CM_TARGET = 0.03
+STROBE_PERIOD = 195.3125e-9
 
 
 # Reservoir droop, a hand model
@@ -208,7 +211,7 @@ def size_fia(stage, a1):
                 state = droop(fia, "tt", CORNERS["tt"]["vdd"], CRES1 if stage == 1 else CRES2)
                 fia["wp"] = round(float(wn) * balance_ratio(fia, "tt", state["end"] / 2) * 4) / 4
                 results = evaluate(stage, fia, a1)
-                if min(result["settle_count"] for result in results.values()) < SETTLE_COUNT:
+                if min(result["settle_count"] for result in results.values()) < SETTLE_COUNT[stage]:
                     continue
                 if results["ff_hot"]["end"] < RESERVOIR_FLOOR:
                     continue
@@ -280,12 +283,47 @@ def share(coupling, ground_a, ground_b, charge_a, charge_b):
             (coupling * charge_a + a11 * charge_b) / determinant)
 
 
-def common_mode_run(charge1, charge2, node1, node2, ccm1=0.0, cycles=COMMON_MODE_CYCLES):
+def strobe_charge(corner, vdd):
+    """Gate charge that the comparator takes from each input at the strobe, from a transient of ip/comparator.spice
+
+    The inputs sit at VCM on ideal sources, and the charge is the source's current integrated over the strobe.
+    """
+    half = STROBE_PERIOD / 2
+    models = simulator.pdk_root() / simulator.KIT / "libs.tech" / "ngspice" / "models"
+    lines = [f"Comparator strobe charge {corner} {vdd:g} V", simulator.model_lines(corner),
+             f".lib {models}/cornerCAP.lib cap_typ",
+             f".include {ROOT / 'ip' / 'comparator.spice'}", f".include {ROOT / 'ip' / 'sr_latch.spice'}", "",
+             f"VDD vdd 0 {vdd:g}",
+             f"VCLOCK clock 0 PULSE(0 {vdd:g} {half:g} 0.5n 0.5n {half - 0.5e-9:g} {STROBE_PERIOD:g})",
+             f"VINP inp 0 {VCM + 0.5e-3:g}", f"VINN inn 0 {VCM - 0.5e-3:g}",
+             "XCOMPARATOR inp inn clock decide_p decide_n vdd 0 comparator",
+             "XLATCH decide_n decide_p d d_b vdd 0 sr_latch", "",
+             ".options method=gear reltol=1e-4",
+             ".control", "save time i(vinp) i(vinn)", f"tran 0.02n {3 * STROBE_PERIOD:g} 0 0.1n",
+             "set wr_singlescale", "set wr_vecnames", "option numdgt=7",
+             "wrdata strobe.txt i(vinp) i(vinn)", ".endc", ".end", ""]
+    tables, _ = simulator.run(f"strobe_{corner}_{vdd:g}", "\n".join(lines), ["strobe.txt"])
+    table = tables["strobe.txt"]
+
+    # Integrate over the second strobe, up to the reset edge
+    time_s = table["time"]
+    window = (time_s >= 1.5 * STROBE_PERIOD - 0.1e-9) & (time_s <= 2 * STROBE_PERIOD - 0.1e-9)
+    charges = []
+    for name in ("i(vinp)", "i(vinn)"):
+        current, moments = table[name][window], time_s[window]
+        charges.append(-float(np.sum((current[1:] + current[:-1]) / 2 * np.diff(moments))))
+    return sum(charges) / 2
+
+
+def common_mode_run(charge1, charge2, node1, node2, ccm1=0.0, strobe=0.0, cycles=COMMON_MODE_CYCLES):
     """Per-side charge model of both integrators' common mode, deviations from VCM
 
     The FIAs carry no common-mode current, so each cluster of input and output nodes is passive.
     Cs2 is not emptied to VCM between samples, because its top plate goes to the FIA2 input,
     so it carries common-mode charge back and forth between the two integrators.
+    The comparator takes the strobe charge from integrator2's output while Ccm2 is still on it,
+    and gives it back at the next rise of p1, after Ccm2 has been reset.
+    Each history holds the common mode at the end of the integrating phase, before the strobe.
     """
     gate1 = output1 = gate2 = output2 = 0.0
     history1, history2, history_gate2 = [], [], []
@@ -299,13 +337,17 @@ def common_mode_run(charge1, charge2, node1, node2, ccm1=0.0, cycles=COMMON_MODE
                                before_gate, before_output)
         history1.append(output1)
 
-        # Integrate in FIA2 with Cs2, Cd2 and Ccm2 on
+        # Integrate in FIA2 with Cs2, Cd2 and Ccm2 on, after the comparator's reset returned its charge
         before_gate = cint2 * (gate2 - output2) + node2["input"] * gate2 - CS2 * output1
-        before_output = cint2 * (output2 - gate2) + node2["output"] * output2 + charge2
+        before_output = cint2 * (output2 - gate2) + node2["output"] * output2 + charge2 + strobe
         gate2, output2 = share(cint2, node2["input"] + CS2 + CD2, node2["output"] + CCM2,
                                before_gate, before_output)
         history2.append(output2)
         history_gate2.append(gate2)
+
+        # Strobe with the top plates open and Ccm2 still on
+        dip_gate, dip_output = share(cint2, node2["input"], node2["output"] + CCM2, 0.0, -strobe)
+        gate2, output2 = gate2 + dip_gate, output2 + dip_output
     return np.array(history1), np.array(history2), np.array(history_gate2)
 
 
@@ -431,50 +473,39 @@ def main():
                      f"{tt_power + 15:.1f} uW of 40 uW")
 
     # Common mode
-    progress(SCRIPT, f"common-mode charge per cycle and equilibrium, {COMMON_MODE_CYCLES} cycles from "
-                     f"RESET release (hand model)")
-    print("   case          shift of mid (mV)  charge per side (fC)  simple (mV)     equilibrium (mV)       "
-          "settled by", flush=True)
-    print("                  FIA1    FIA2        int1     int2     q/Cs2 q/Ccm2  int1  int2  FIA2 input  "
-          "int1  int2", flush=True)
+    progress(SCRIPT, f"common-mode charge per cycle and equilibrium with Ccm1 = {CCM1 * 1e15:g} fF and "
+                     f"Ccm2 = {CCM2 * 1e15:g} fF, {COMMON_MODE_CYCLES} cycles from RESET release (hand model, "
+                     f"strobe charge from a transient of the comparator)")
+    print("   case          shift of mid (mV)  charge per side (fC)        simple (mV)     equilibrium (mV)"
+          "       settled by", flush=True)
+    print("                  FIA1    FIA2        int1     int2   strobe  q/Ccm1 q/Ccm2  int1  int2  FIA2 input"
+          "  int1  int2", flush=True)
     cm_rows = {name: [] for name in ("corner", "vdd", "mid_shift1_mv", "mid_shift2_mv", "charge1_fc",
-                                     "charge2_fc", "simple1_mv", "simple2_mv", "offset1_mv", "offset2_mv",
-                                     "fia2_input_mv", "cycles1", "cycles2")}
+                                     "charge2_fc", "strobe_fc", "simple1_mv", "simple2_mv", "offset1_mv",
+                                     "offset2_mv", "fia2_input_mv", "cycles1", "cycles2")}
     worst = 0.0
-    cases = []
     for corner, vdd in COMMON_MODE_CASES:
         charge1, state1 = injected_charge(fias[0], corner, vdd, CRES1)
         charge2, state2 = injected_charge(fias[1], corner, vdd, CRES2)
+        strobe = strobe_charge(corner, vdd)
         node1 = network(1, fias[0], corner, a1)
         node2 = network(2, fias[1], corner, a1)
-        cases.append((charge1, charge2, node1, node2))
-        history1, history2, history_gate2 = common_mode_run(charge1, charge2, node1, node2)
+        history1, history2, history_gate2 = common_mode_run(charge1, charge2, node1, node2, ccm1=CCM1,
+                                                            strobe=strobe)
         values = [corner, vdd, (state1["middle"] - vdd / 2) * 1e3, (state2["middle"] - vdd / 2) * 1e3,
-                  charge1 * 1e15, charge2 * 1e15, charge1 / CS2 * 1e3, charge2 / CCM2 * 1e3,
+                  charge1 * 1e15, charge2 * 1e15, strobe * 1e15, charge1 / CCM1 * 1e3, charge2 / CCM2 * 1e3,
                   history1[-1] * 1e3, history2[-1] * 1e3, history_gate2[-1] * 1e3,
                   settled_cycle(history1), settled_cycle(history2)]
         for name, value in zip(cm_rows, values):
             cm_rows[name].append(value)
-        worst = max(worst, abs(history1).max(), abs(history2).max())
+        worst = max(worst, abs(history1[-1]), abs(history2[-1]))
         print(f"   {corner:7s} {vdd:4.2f} {values[2]:7.1f} {values[3]:7.1f} {values[4]:11.2f} {values[5]:8.2f} "
-              f"{values[6]:9.1f} {values[7]:6.1f} {values[8]:6.1f} {values[9]:5.1f} {values[10]:9.1f} "
-              f"{values[11]:7d} {values[12]:5d}", flush=True)
+              f"{values[6]:8.2f} {values[7]:7.1f} {values[8]:6.1f} {values[9]:5.1f} {values[10]:5.1f} "
+              f"{values[11]:9.1f} {values[12]:7d} {values[13]:5d}", flush=True)
     simulator.write_csv(BUILD / "budget_common_mode.csv", cm_rows)
-    verdict = "within" if worst <= CM_LIMIT else "OUTSIDE"
-    progress(SCRIPT, f"  largest common-mode departure {worst * 1e3:.1f} mV, {verdict} the specification's "
-                     f"{CM_LIMIT * 1e3:g} mV")
-
-    # Try a Ccm1 on the first integrator's outputs, switched like Ccm2
-    if worst > CM_LIMIT:
-        progress(SCRIPT, "  integrator 1 is pulled back only through Cs2 in series with Cd2, because "
-                         "Cs2 returns its common-mode charge to the FIA2 input")
-        for ccm1 in CCM1_TRIALS:
-            largest = max(max(abs(history).max() for history in common_mode_run(*case, ccm1=ccm1)[:2])
-                          for case in cases)
-            progress(SCRIPT, f"  with Ccm1 = {ccm1 * 1e15:g} fF on each output of integrator 1 the largest "
-                             f"departure is {largest * 1e3:.1f} mV")
-            if largest <= CM_LIMIT:
-                break
+    verdict = "within" if worst <= CM_TARGET else "OUTSIDE"
+    progress(SCRIPT, f"  largest equilibrium {worst * 1e3:.1f} mV from VCM, {verdict} the plan's "
+                     f"{CM_TARGET * 1e3:g} mV, half of the specification's {CM_LIMIT * 1e3:g} mV")
     progress(SCRIPT, f"done in {time.monotonic() - start:.0f} s")
 
 

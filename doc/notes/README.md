@@ -12,7 +12,7 @@ Each note records one design failure met while the modulator was built, with its
 | fia-gain-operating-point.md | fixed |
 | fia-settling-ss-cold.md | open |
 | fia-trip-point.md | fixed |
-| integrator1-common-mode.md | open, no fix attempted yet |
+| integrator1-common-mode.md | fixed |
 | meas-card-double-run.md | fixed |
 | noise-referral.md | fixed |
 | operating-point-at-full-supply.md | fixed |
@@ -20,3 +20,4 @@ Each note records one design failure met while the modulator was built, with its
 | reset-switch-size.md | fixed |
 | stability-step-overshoot.md | fixed |
 | trapezoidal-comparator.md | fixed |
+| vcm-divider-settling.md | fixed |
