@@ -130,6 +130,17 @@ def notch():
     return build
 
 
+def slot(width):
+    """A 5 um Metal1 plate with a slot of the given width and 3 um long, which makes a hole in the merged shape."""
+    def build():
+        cell = gdstk.Cell("case")
+        plate = gdstk.rectangle((0, 0), (5, 5))
+        hole = gdstk.rectangle((2, 1), (2 + width, 4))
+        cell.add(*gdstk.boolean(plate, hole, "not", layer=8, datatype=0))
+        return library(cell)
+    return build
+
+
 def slanted():
     cell = gdstk.Cell("case")
     cell.add(gdstk.Polygon([(0, 0), (2, 0), (0, 2)], layer=8, datatype=0))
@@ -156,6 +167,16 @@ def clean_block():
     return library(cell)
 
 
+def both_rules_broken():
+    """N+ 20.1 um from its tie and Metal2 0.23 um from a wide line."""
+    cell = gdstk.Cell("case")
+    tie(cell)
+    nplus(cell, 5.0, 0.0, 21.1, 1.0)
+    box(cell, METAL["Metal2"], 0.0, 2.0, 0.5, 7.0)
+    box(cell, METAL["Metal2"], 0.73, 2.0, 0.93, 7.0)
+    return library(cell)
+
+
 # Each case: builder, rules, expected exit code, nonzero violation counts, text that the report must hold
 CASES = {
     "lu_b_straight_19p9": (reach_straight(20.9), "latchup", 0, {}, "LU.b: 0 violations"),
@@ -176,6 +197,8 @@ CASES = {
     "m1_run_1p1": (beside("Metal1", 0.5, 0.19, run=1.1), "spacing", 1, {"M1.e": 1}, "over a run of 1.100 um"),
     "m1_two_wide_lines_0p21": (beside("Metal1", 0.5, 0.21, neighbour=0.5), "spacing", 1, {"M1.e": 1}, "M1.e: 1 violations"),
     "m1_notch_0p21": (notch(), "spacing", 1, {"M1.e": 1}, "space 0.210 um over a run of 4.500 um"),
+    "m1_slot_0p23": (slot(0.23), "spacing", 0, {}, "M1.e: 0 violations"),
+    "m1_slot_0p21": (slot(0.21), "spacing", 1, {"M1.e": 1}, "space 0.210 um over a run of 3.000 um at (2.105, 2.500) um"),
     "m1_wide_space_0p61": (beside("Metal1", 10.5, 0.61, run=12.0, length=12.0, neighbour=1.0), "spacing", 0, {},
                            "M1.f: 0 violations"),
     "m1_wide_space_0p59": (beside("Metal1", 10.5, 0.59, run=12.0, length=12.0, neighbour=1.0), "spacing", 1,
@@ -212,6 +235,7 @@ CASES = {
     "metal_none": (reach_straight(20.9), "spacing", 2, {}, "so the spacing rules cannot be measured"),
     "two_top_cells": (two_tops, "all", 2, {}, "2 top cells"),
     "clean_block": (clean_block, "all", 0, {}, "Rule check passed"),
+    "both_rules_broken": (both_rules_broken, "all", 1, {"LU.b": 1, "M2.e": 1}, "Rule check failed: 2 violations"),
 }
 
 # Metal2 to Metal5 each get the 0.24 um bound from both sides

@@ -14,6 +14,7 @@ Each note records one design failure met while the modulator was built, with its
 | fia-trip-point.md | fixed |
 | integrator1-common-mode.md | open, no fix attempted yet |
 | meas-card-double-run.md | fixed |
+| meas-output-read-as-figure.md | fixed |
 | noise-referral.md | fixed |
 | operating-point-at-full-supply.md | fixed |
 | reference-timestep.md | worked round by solver settings |
