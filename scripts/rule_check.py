@@ -14,12 +14,11 @@ NWELL = (31, 0)
 PWELL_BLOCK = (46, 21)
 CONT = (6, 0)
 
-# LU.b of the SG13G2 layout rules, section 7.2 (Latch-up)
+# Largest distance from N+ to a substrate tie in um (LU.b)
 TIE_REACH = 20.0
 
-# Wide-metal spacing rules as (rule, width above, parallel run above, space at least), all in um
-# M1.e and M1.f from section 5.16 (Metal1), Mn.e and Mn.f from section 5.17 (Metal(n)),
-# TM2.bR from section 5.25 (TopMetal2)
+# Wide-metal spacing as (rule, width above, parallel run above, space at least), all in um
+# The rules are the kit's M1.e, M1.f, Mn.e, Mn.f and TM2.bR, the last a recommended rule that the kit's deck skips by default
 METALS = [
     ("Metal1", (8, 0), [("M1.e", 0.3, 1.0, 0.22), ("M1.f", 10.0, 10.0, 0.6)]),
     ("Metal2", (10, 0), [("M2.e", 0.39, 1.0, 0.24), ("M2.f", 10.0, 10.0, 0.6)]),
@@ -29,8 +28,11 @@ METALS = [
     ("TopMetal2", (134, 0), [("TM2.bR", 5.0, 50.0, 5.0)]),
 ]
 
+# Snap to the 1 nm grid, and compare lengths to half of it
 GRID = 0.001
 EPSILON = 0.0005
+
+# Draw the tie reach with 2000 points a circle, which keeps its arcs within the 1 nm grid of 20 um
 ARC_POINTS = 2000
 
 
@@ -116,13 +118,15 @@ def check_latchup(cell):
     n_active = subtract(subtract(outside_well, p_plus), shapes(cell, NSD_BLOCK))
     p_active = intersect(outside_well, p_plus)
 
-    # Keep only P+ areas that hold a contact, the substrate ties
+    # Keep only P+ areas that hold a contact
+    # An uncontacted P+ island ties nothing, so it is not counted as a substrate tie
     contacts = shapes(cell, CONT)
     ties = [polygon for polygon in p_active if touches(polygon, contacts)]
     print(f"LU.b: {len(n_active)} N+ areas outside NWell, {len(ties)} contacted substrate ties "
           f"({len(p_active) - len(ties)} P+ areas without a contact are not ties)")
 
     # Grow the ties by the reach and take what N+ lies beyond
+    # Every part of N+ beyond the reach is reported, also where the rest of that N+ area is within it
     if ties:
         reach = gdstk.offset(ties, TIE_REACH, join="round", tolerance=ARC_POINTS,
                              precision=GRID, use_union=True)

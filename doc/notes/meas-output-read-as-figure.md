@@ -1,6 +1,6 @@
 # Sample lines read as a figure
 
-The first run of the drawn block's gain deck (benches/integrator1_gain.sp) at tt reported a figure named sample, with values from 0.43 to 0.78, beside gain_mid_db.
+The first run of the gain deck of the drawn first integrator at tt reported a figure named sample, with values from 0.43 to 0.78, beside gain_mid_db.
 
 Cause. The deck samples each node with meas inside a loop, and ngspice prints every meas result as "sample = value", which has the form of a printed figure.
 
