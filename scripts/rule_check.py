@@ -134,7 +134,7 @@ def check_latchup(cell):
     else:
         beyond = n_active
     lines = []
-    for piece in beyond:
+    for piece in sorted(beyond, key=lambda polygon: tuple(polygon.bounding_box()[0][::-1])):
         if piece.area() < GRID * GRID:
             continue
         (x0, y0), (x1, y1) = piece.bounding_box()
