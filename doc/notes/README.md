@@ -7,7 +7,7 @@ Each note records one design failure met while the modulator was built, with its
 | bench-dc-path.md | fixed |
 | clock-delay-too-long.md | fixed |
 | comparator-latch-load.md | fixed |
-| comparator-memory-ff-hot.md | open |
+| comparator-memory-ff-hot.md | fixed |
 | fia-gain-nmos.md | fixed |
 | fia-gain-operating-point.md | fixed |
 | fia-settling-ss-cold.md | open |
