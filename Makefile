@@ -10,7 +10,7 @@ BENCHES := modulator_dc fia_gain noise stability offset clock_generator comparat
 
 # Install the Python packages that the project imports
 setup:
-	$(PYTHON) -m pip install --quiet --disable-pip-version-check pytest numpy
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check pytest numpy gdstk
 
 # Run the whole modulator at one corner
 modulator: setup
