@@ -208,6 +208,15 @@ meas ac lag1 find phase1 at=unity1
 meas ac lag2 find phase2 at=unity2
 meas ac low1 find gain1 at=10k
 meas ac low2 find gain2 at=10k
+* Stop on a failed meas
+foreach name unity1 unity2 lag1 lag2 low1 low2
+  let found = 0
+  let found = length($name)
+  if found = 0
+    echo "error: meas $name failed"
+    quit 1
+  end
+end
 let margin1 = 180 + lag1
 let margin2 = 180 + lag2
 echo "fia1_full_loop_db = $&low1"
@@ -231,6 +240,15 @@ meas tran peak1 max out1 from=20n to=295n
 meas tran valley1 min out1 from=20n to=295n
 meas tran peak2 max out2 from=20n to=295n
 meas tran valley2 min out2 from=20n to=295n
+* Stop on a failed meas
+foreach name before1 before2 final1 final2 peak1 valley1 peak2 valley2
+  let found = 0
+  let found = length($name)
+  if found = 0
+    echo "error: meas $name failed"
+    quit 1
+  end
+end
 * Count only excursions past the final value in the step's own direction, because the first edge couples through Cint the other way
 let sense1 = (final1 - before1) / abs(final1 - before1)
 let sense2 = (final2 - before2) / abs(final2 - before2)
@@ -259,6 +277,15 @@ meas ac lag_droop1 find phase_droop1 at=unity_droop1
 meas ac lag_droop2 find phase_droop2 at=unity_droop2
 meas ac low_droop1 find gain_droop1 at=10k
 meas ac low_droop2 find gain_droop2 at=10k
+* Stop on a failed meas
+foreach name unity_droop1 unity_droop2 lag_droop1 lag_droop2 low_droop1 low_droop2
+  let found = 0
+  let found = length($name)
+  if found = 0
+    echo "error: meas $name failed"
+    quit 1
+  end
+end
 let margin_droop1 = 180 + lag_droop1
 let margin_droop2 = 180 + lag_droop2
 echo "fia1_droop_loop_db = $&low_droop1"
