@@ -6,7 +6,7 @@ JOBS ?= $(shell nproc)
 PYTHON ?= python3
 BENCHES := modulator_dc fia_gain noise stability offset clock_generator comparator
 
-.PHONY: setup modulator test design plot $(BENCHES)
+.PHONY: setup modulator test design plot layout $(BENCHES)
 
 # Install the Python packages that the project imports
 setup:
@@ -26,8 +26,13 @@ design: setup
 	$(PYTHON) design/coefficients.py
 	$(PYTHON) design/budget.py
 
+# Draw the first integrator's layout into build/gds
+layout:
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check gdstk
+	$(PYTHON) layout/integrator1.py
+
 # Test the project's own code, sign off, then list what is open
-test: setup
+test: setup layout
 	@status=0; \
 	$(PYTHON) -m pytest -q tests || status=1; \
 	signoff run $(CONFIG) -j $(JOBS) || status=1; \
