@@ -1,6 +1,6 @@
 # Design notes
 
-Each note records one design failure met while the modulator was built, with its cause and its fix, or says that the fix is still open. Every figure in these notes comes from a simulation of the schematic with estimated wire loads, made on 25 December 2026 with the bench that the note names, through `signoff sim` or with the same deck in ngspice by hand. None comes from an extracted layout or from the model, which do not exist yet.
+Each note records one design failure met while the modulator was built, with its cause and its fix, or says that the fix is still open. The notes on the drawn first integrator (those whose names begin with layout or integrator1-extracted) take their figures from its GDS, through the DRC, LVS and extraction of signoff/integrator1.toml and the fia_gain deck on the extracted block, made on 25 December 2026. Every figure in the other notes comes from a simulation of the schematic with estimated wire loads, made on the same day with the bench that the note names, through `signoff sim` or with the same deck in ngspice by hand. No figure comes from the model, which does not exist yet.
 
 | Note | Status |
 |---|---|
@@ -13,6 +13,10 @@ Each note records one design failure met while the modulator was built, with its
 | fia-settling-ss-cold.md | open |
 | fia-trip-point.md | fixed |
 | integrator1-common-mode.md | open, no fix attempted yet |
+| integrator1-extracted-loads.md | open |
+| layout-bar-short.md | fixed |
+| layout-minimum-area.md | fixed |
+| layout-tap-vias.md | fixed |
 | meas-card-double-run.md | fixed |
 | noise-referral.md | fixed |
 | operating-point-at-full-supply.md | fixed |
