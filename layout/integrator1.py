@@ -530,6 +530,17 @@ def draw_reservoir(canvas, library, x, y, top, bottom):
 
 # Top level
 
+def order_trunks(nets):
+    """Trunks of the positive side on the left and of the negative side on the right, mirrored,
+    with the supplies, references and clocks between them, so that no trunk of one side runs beside the other's."""
+    positive = ["SUMP", "TOPP", "BOTP", "OUTP", "CMP"]
+    negative = ["SUMN", "TOPN", "BOTN", "OUTN", "CMN"]
+    nets = set(nets)
+    middle = sorted(nets - set(positive) - set(negative), key=lambda net: (net not in ("VDD", "VSS", "VCM"), net))
+    middle = middle[1::2][::-1] + middle[0::2]
+    return [net for net in positive if net in nets] + middle + [net for net in negative[::-1] if net in nets]
+
+
 def build(schematic=SCHEMATIC, output=OUTPUT):
     print(f"reading {schematic}", flush=True)
     subckts = read_subckts(schematic)
@@ -585,7 +596,7 @@ def build(schematic=SCHEMATIC, output=OUTPUT):
     # Draw the array
     print("drawing the capacitor array", flush=True)
     array_tracks, ring_points, (xs, ys) = draw_array(canvas, library, terminals_of)
-    trunk_x0 = xs[6] + 0.3
+    trunk_x0 = xs[5] + 10.2
     right_edge = xs[6] + UNIT + 0.6
     reservoir_x = xs[6] + CHANNEL_PITCH
 
@@ -611,11 +622,11 @@ def build(schematic=SCHEMATIC, output=OUTPUT):
     for index, region in enumerate(regions):
         for track in region:
             seen.setdefault(track.net, set()).add(index)
-    trunk_nets = sorted(net for net, places in seen.items() if len(places) > 1 or net == "VSS")
-    trunk_nets = [net for net in trunk_nets if net != "VSS"] + ["VSS"]
-    positions = [snap(trunk_x0 + index * PITCH) for index in range(len(trunk_nets))]
-    if positions and positions[-1] > right_edge - 0.5:
-        raise SystemExit(f"error: {len(trunk_nets)} trunks do not fit under the dummy column")
+    trunk_nets = order_trunks(net for net, places in seen.items() if len(places) > 1 or net == "VSS")
+    spacing = snap(min(2 * PITCH, (right_edge - 0.9 - trunk_x0) / max(len(trunk_nets) - 1, 1)))
+    if spacing < PITCH:
+        raise SystemExit(f"error: {len(trunk_nets)} trunks do not fit beside the array")
+    positions = [snap(trunk_x0 + index * spacing) for index in range(len(trunk_nets))]
     trunk_x = dict(zip(trunk_nets, positions))
     reach = {net: [] for net in trunk_nets}
 
