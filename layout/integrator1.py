@@ -19,7 +19,6 @@ ACTIV, GATPOLY, CONT, NWELL, PSD = (1, 0), (5, 0), (6, 0), (31, 0), (14, 0)
 METAL = {1: (8, 0), 2: (10, 0), 3: (30, 0), 4: (50, 0), 5: (67, 0), 6: (126, 0)}
 VIA = {1: (19, 0), 2: (29, 0), 3: (49, 0), 4: (66, 0), 5: (125, 0)}
 PIN = {level: (layer, 2) for level, (layer, _) in METAL.items()}
-MIM, VMIM = (36, 0), (129, 0)
 
 # Routing pitch and widths on Metal2 to Metal4
 PITCH = 0.6
@@ -82,6 +81,8 @@ def read_subckts(path):
         words = line.split()
         if not words or words[0].startswith("*"):
             continue
+        if words[0].startswith("+"):
+            raise SystemExit(f"error: {path.name} continues a line, which the layout script does not read")
         keyword = words[0].lower()
         if keyword == ".include":
             subckts.update(read_subckts(path.parent / words[1].strip('"')))
@@ -122,7 +123,11 @@ def flatten(subckts, name, nets, parameters, prefix=""):
         model, connected = positional[-1], [mapping.get(net, prefix + net) for net in positional[:-1]]
         label = prefix + instance
         if model in ("sg13_lv_nmos", "sg13_lv_pmos"):
-            drain, gate, source, _ = connected
+            drain, gate, source, body = connected
+
+            # Check the body, since every NMOS sits on the VSS substrate and every PMOS in a VDD well
+            if body != {"n": "VSS", "p": "VDD"}[model[-4]]:
+                raise SystemExit(f"error: {label} has its body on {body}, which the layout cannot draw")
             devices.append(Mos(label, model[-4], drain, gate, source,
                                round(evaluate(options["w"], values) * 1e6, 4),
                                round(evaluate(options["l"], values) * 1e6, 4)))
@@ -258,8 +263,8 @@ def terminals(device):
 
 
 def draw_mos(canvas, library, device, x_center, y_bottom, stubs):
-    """Place a kit transistor with its Activ bottom at y_bottom and wire each terminal to a bar on Metal2.
-    Returns the y of the drain, gate and source bars."""
+    """Place a kit transistor with its Activ bottom at y_bottom, wire each terminal to a bar on Metal2
+    across the stubs' span, and return the y of the drain, gate and source bars."""
     cell = device_cell(library, device)
     active_x0, active_y0, active_x1, active_y1 = extent(cell, ACTIV)
     height = active_y1 - active_y0
@@ -298,10 +303,10 @@ def draw_mos(canvas, library, device, x_center, y_bottom, stubs):
     middle = (poly_x0 + poly_x1) / 2
     canvas.rect(METAL[1], min(poly_x0, middle - 0.2), top + 0.20, max(poly_x1, middle + 0.2), top + 0.46)
     canvas.via(1, (poly_x0 + poly_x1) / 2, gate_y)
-    return {device.drain: drain_y, device.gate: gate_y, device.source: source_y}, [drain_y, gate_y, source_y], top + 0.48
+    return [drain_y, gate_y, source_y]
 
 
-def draw_band(canvas, library, slots, x_start, y_start, trunk_nets):
+def draw_band(canvas, library, slots, x_start, y_start):
     """Draw one band: a substrate tap, an NMOS row, a channel of Metal2 tracks, a PMOS row and a well tap.
     Returns the band's tracks and its top edge."""
     # Size the slots
@@ -360,14 +365,14 @@ def draw_band(canvas, library, slots, x_start, y_start, trunk_nets):
             tracks["VSS"].xs.append(middle)
             continue
         if slot.nmos:
-            _, bars, _ = draw_mos(canvas, library, slot.nmos, slot.x + slot.width / 2, nmos_y, columns)
+            bars = draw_mos(canvas, library, slot.nmos, slot.x + slot.width / 2, nmos_y, columns)
             for x, y, net in zip(columns, bars, terminals(slot.nmos)):
                 canvas.via(2, x, y)
                 canvas.vertical(3, x, y - 0.15, tracks[net].y + 0.15)
                 canvas.via(2, x, tracks[net].y)
                 tracks[net].xs.append(x)
         if slot.pmos:
-            _, bars, _ = draw_mos(canvas, library, slot.pmos, slot.x + slot.width / 2, pmos_y, columns)
+            bars = draw_mos(canvas, library, slot.pmos, slot.x + slot.width / 2, pmos_y, columns)
             for x, y, net in zip(columns, bars, terminals(slot.pmos)):
                 canvas.via(2, x, y)
                 canvas.vertical(3, x, tracks[net].y - 0.15, y + 0.15)
@@ -397,9 +402,10 @@ def array_plan():
     """Device of each unit, by row from the bottom and column from the left; D is a dummy."""
     inner = []
     for row in range(10):
-        if row in (0, 3, 6, 9):
+        # Give each side one row beside the ring, which keeps the centroids and balances the loads to VSS
+        if row in (0, 3, 7, 8):
             inner.append(["CiP"] * 5)
-        elif row in (1, 2, 7, 8):
+        elif row in (1, 2, 6, 9):
             inner.append(["CiN"] * 5)
         elif row == 4:
             inner.append(["CsP", "CsN", "CcP", "CsN", "CsP"])
@@ -417,7 +423,8 @@ def unit_positions():
 
 
 def draw_array(canvas, library, terminals_of):
-    """Draw the unit array and return its Metal4 tracks and the Metal5 ring that ties the dummies to VSS."""
+    """Draw the unit array, and return its Metal4 tracks, the heights where the VSS trunk must reach the dummy ring
+    and the units' corners."""
     plan = array_plan()
     xs, ys = unit_positions()
     unit = pcell(library, "cmim", w=f"{UNIT:g}u", l=f"{UNIT:g}u")
@@ -470,13 +477,13 @@ def draw_array(canvas, library, terminals_of):
         # Take each unit's top plate into the channel between the two mixed rows
         upward = row == 5
         row_tracks = {}
-        nets = []
-        for name in names:
-            for net in terminals_of[name]:
-                if net not in nets:
-                    nets.append(net)
+        tops = [terminals_of[name][0] for name in ("CsP", "CcP" if upward else "CcN", "CsN")]
+        bottoms = [terminals_of[name][1] for name in ("CsP", "CcP", "CsN")]
+
+        # Space the tracks widely, with VSS between the two sides and the top tracks outermost
+        nets = [tops[0], tops[1], bottoms[0], bottoms[1], bottoms[2], tops[2]]
         for index, net in enumerate(nets):
-            offset = 1.0 + index * PITCH
+            offset = 1.0 + index * 2 * PITCH
             row_tracks[net] = Track(net, 4, snap(y + offset if upward else y + UNIT - offset))
         for column, name in zip(range(1, 6), names):
             x = xs[column]
@@ -605,7 +612,7 @@ def build(schematic=SCHEMATIC, output=OUTPUT):
     band_tracks = []
     y = 0.0
     for slots in (amplifier, resetting, sampling):
-        tracks, y = draw_band(canvas, library, slots, reservoir_x - 0.6, y, set())
+        tracks, y = draw_band(canvas, library, slots, reservoir_x - 0.6, y)
         band_tracks.append(tracks)
         y = snap(y + 0.8)
 

@@ -1,14 +1,18 @@
 # Extracted loads above the schematic's estimates
 
-Magic's capacitance extraction of the first drawn integrator1 puts far more wiring capacitance on the sensitive nets than the schematic's estimated wire loads.
+Magic's capacitance extraction of the drawn integrator1 puts far more wiring capacitance on the sensitive nets than the schematic's estimated wire loads.
 
 | Net | Estimate in the schematic (fF) | Extracted total (fF) | Largest parts (fF) |
 |---|---|---|---|
-| SUMP | 5 | 163 | 44 to VSS, 40 to OUTP |
-| OUTP | 70 | 224 | 76 to VSS, 45 to OUTN, 40 to SUMP |
-| BOTP | 17 | 112 | 32 to TOPP, 18 to VSS, 16 to BOTN, 13 to TOPN |
-| RT | 46 | 95 | |
+| SUMP | 5 | 140 | 48 to OUTP, 39 to VSS, 18 to SUMN |
+| SUMN | 5 | 148 | 46 to OUTN, 44 to VSS, 18 to SUMP |
+| OUTP | 70 | 187 | 66 to VSS, 48 to SUMP, 28 to OUTN |
+| OUTN | 70 | 193 | 75 to VSS, 46 to SUMN, 28 to OUTP |
+| BOTP | 17 | 86 | 22 to VSS, 17 to TOPP, 13 to BOTN |
+| RT | 46 | 72 | 42 to VSS, 16 to RB |
 
-Cause. The unit array's rows of opposite sides lie 0.6 um apart on Metal5, the summing-node plates sit over their output plates, and the Metal3 trunks beside the array run in parallel at a 0.6 um pitch for up to 170 um.
+Cause. Each summing-node plate sits over its own output plate, neighbouring rows of the unit array lie 0.6 um apart on Metal5, and the Metal3 trunks beside the array run in parallel for up to 170 um.
 
-Status. Open. fia_gain_mid still holds on the extracted block (36.3 dB at tt, 32.9 dB at ss_cold, 34.4 dB at ff_hot, against 36.6 dB on the schematic at tt). The sampling capacitor's cross-coupling to the other side changes the first integrator's coefficient by about 1 to 3 %, which the whole-modulator runs on the extracted block must confirm.
+Two changes of the drawing reduced the loads. The trunks of the two sides now lie apart, with the supplies and clocks between them, which brought OUTP to OUTN from 45 to 28 fF. The Metal4 tracks under the sampling rows are now spread at 1.2 um with VSS between the sides, which brought BOTP to TOPP from 32 to 17 fF and BOTP to TOPN from 13 to under 5 fF.
+
+Status. Open. fia_gain_mid holds on the extracted block, at 36.6 dB at tt, 33.9 dB at ss_cold and 34.5 dB at ff_hot, against 36.6 dB on the schematic at tt. The remaining cross-coupling of the sampling capacitors changes the first integrator's coefficient by about 1 to 2 %, which the whole-modulator runs on the extracted block must confirm.
