@@ -15,4 +15,12 @@ Cause. Each summing-node plate sits over its own output plate, neighbouring rows
 
 Two changes of the drawing reduced the loads. The trunks of the two sides now lie apart, with the supplies and clocks between them, which brought OUTP to OUTN from 45 to 28 fF. The Metal4 tracks under the sampling rows are now spread at 1.2 um with VSS between the sides, which brought BOTP to TOPP from 32 to 17 fF and BOTP to TOPN from 13 to under 5 fF.
 
-Status. Open. fia_gain_mid holds on the extracted block, at 36.6 dB at tt, 33.9 dB at ss_cold and 34.5 dB at ff_hot, against 36.6 dB on the schematic at tt. The remaining cross-coupling of the sampling capacitors changes the first integrator's coefficient by about 1 to 2 %, which the whole-modulator runs on the extracted block must confirm.
+Status. Open. fia_gain_mid holds on the extracted block, but the larger loads cost about 2 dB at ss_cold.
+
+| Corner | Schematic with estimated loads (dB) | Extracted block (dB) |
+|---|---|---|
+| tt | 36.6 | 36.6 |
+| ss_cold | 35.8 | 33.9 |
+| ff_hot | 34.5 | 34.5 |
+
+The remaining cross-coupling of the sampling capacitors changes the first integrator's coefficient by about 1 to 2 %, which the whole-modulator runs on the extracted block must confirm. The gain figures come from the fia_gain deck on the extracted block as it stood on 25 December 2026.
