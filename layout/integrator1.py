@@ -429,6 +429,15 @@ def draw_array(canvas, library, terminals_of):
     xs, ys = unit_positions()
     unit = pcell(library, "cmim", w=f"{UNIT:g}u", l=f"{UNIT:g}u")
     tracks = []
+
+    # Check the common centroid, where the lone common-mode units may only share theirs
+    centre = ((xs[1] + xs[5]) / 2, (ys[1] + ys[10]) / 2)
+    for names in (["CsP"], ["CsN"], ["CiP"], ["CiN"], ["CcP", "CcN"]):
+        places = [(xs[column], ys[row]) for row in range(12) for column in range(7) if plan[row][column] in names]
+        offset = math.dist(centre, (sum(x for x, _ in places) / len(places), sum(y for _, y in places) / len(places)))
+        print(f"centroid of {' and '.join(names)}: {len(places)} units, {offset:.3f} um from the centre", flush=True)
+        if offset > 0.01:
+            raise SystemExit(f"error: {' and '.join(names)} are not centred in the array")
     for row, y in enumerate(ys):
         for column, x in enumerate(xs):
             canvas.place(unit, x, y)
