@@ -11,7 +11,7 @@ Magic's capacitance extraction of the drawn integrator1 puts far more wiring cap
 | BOTP | 17 | 86 | 22 to VSS, 17 to TOPP, 13 to BOTN |
 | RT | 46 | 72 | 42 to VSS, 16 to RB |
 
-Cause. Each summing-node plate sits over its own output plate, neighbouring rows of the unit array lie 0.6 um apart on Metal5, and the Metal3 trunks beside the array run in parallel for up to 170 um.
+Cause. Most of the summing nodes' load comes from how Magic counts a MIM unit. Extracted alone, one 12.9 um unit gets 1.8 fF from its top plate to the substrate and 0.9 fF from its top plate to its own bottom plate, besides the cap_cmim device, although its Metal5 bottom plate lies under the whole top plate. Twenty units of Cint1 thus put about 36 fF on each summing node to VSS and about 19 fF in parallel with Cint1. The rest comes from the layout itself. Neighbouring rows of the unit array lie 0.6 um apart on Metal5, and the Metal3 trunks beside the array run in parallel for up to 170 um.
 
 Two changes of the drawing reduced the loads. The trunks of the two sides now lie apart, with the supplies and clocks between them, which brought OUTP to OUTN from 45 to 28 fF. The Metal4 tracks under the sampling rows are now spread at 1.2 um with VSS between the sides, which brought BOTP to TOPP from 32 to 17 fF and BOTP to TOPN from 13 to under 5 fF.
 
