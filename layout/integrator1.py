@@ -612,6 +612,7 @@ def build(schematic=SCHEMATIC, output=OUTPUT):
     # Draw the array
     print("drawing the capacitor array", flush=True)
     array_tracks, ring_points, (xs, ys) = draw_array(canvas, library, terminals_of)
+    # Start the trunks clear of the risers that the sampling rows drop 9.4 um into each column
     trunk_x0 = xs[5] + 10.2
     right_edge = xs[6] + UNIT + 0.6
     reservoir_x = xs[6] + CHANNEL_PITCH
