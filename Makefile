@@ -3,10 +3,11 @@
 CONFIG := signoff/modulator.toml
 CORNER ?= tt
 JOBS ?= $(shell nproc)
+MODULATOR_JOBS ?= $(shell expr $(JOBS) - 2 \| 1)
 PYTHON ?= python3
 BENCHES := modulator_dc fia_gain noise stability offset clock_generator comparator
 
-.PHONY: setup modulator test design plot crossings $(BENCHES)
+.PHONY: setup modulator test design plot crossings layout $(BENCHES)
 
 # Install the Python packages that the project imports
 setup:
@@ -26,11 +27,24 @@ design: setup
 	$(PYTHON) design/coefficients.py
 	$(PYTHON) design/budget.py
 
-# Test the project's own code, sign off, then list what is open
-test: setup
+# Draw the first integrator's layout into build/gds
+layout:
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check gdstk
+	$(PYTHON) layout/integrator1.py
+
+# Test the project's own code, check the drawn block's own rules, sign off both configurations side by side, then list what is open
+# Give the drawn block two of the jobs, because its own run is short and the whole-modulator runs set the wall time
+test: setup layout
 	@status=0; \
 	$(PYTHON) -m pytest -q tests || status=1; \
-	signoff run $(CONFIG) -j $(JOBS) || status=1; \
+	echo "Checking LU.b and the wide-metal spacing rules on the drawn first integrator"; \
+	$(PYTHON) scripts/rule_check.py build/gds/integrator1.gds --cell integrator1 || status=1; \
+	mkdir -p build; \
+	signoff run signoff/integrator1.toml -j 2 > build/integrator1_signoff.log 2>&1 & drawn=$$!; \
+	signoff run $(CONFIG) -j $(MODULATOR_JOBS) || status=1; \
+	wait $$drawn || status=1; \
+	echo "Sign-off of the drawn first integrator:"; \
+	cat build/integrator1_signoff.log; \
 	echo "Open items in signoff/pending:"; \
 	cat signoff/pending; \
 	exit $$status

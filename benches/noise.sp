@@ -26,8 +26,9 @@ XCSP1_1s top1p bot1p cap_cmim w=12.9u l=12.9u
 XCSP2_1s top1p bot1p cap_cmim w=12.9u l=12.9u
 XCSP3_1s top1p bot1p cap_cmim w=12.9u l=12.9u
 XCSP4_1s top1p bot1p cap_cmim w=12.9u l=12.9u
-XWBOTP_1s bot1p 0 cparasitic c=17f
-XWTOPP_1s top1p 0 cparasitic c=5f
+* Extracted loads of the drawn integrator1
+XLAYOUTBOT1P bot1p 0 cparasitic c=40f
+XLAYOUTTOP1P top1p 0 cparasitic c=31f
 
 XS1N_1s inn bot1n on off vdd 0 tgate wn=12u wp=12u l=0.25u
 XS3N_1s top1n vcm on off vdd 0 tgate wn=12u wp=12u l=0.25u
@@ -37,8 +38,8 @@ XCSN1_1s top1n bot1n cap_cmim w=12.9u l=12.9u
 XCSN2_1s top1n bot1n cap_cmim w=12.9u l=12.9u
 XCSN3_1s top1n bot1n cap_cmim w=12.9u l=12.9u
 XCSN4_1s top1n bot1n cap_cmim w=12.9u l=12.9u
-XWBOTN_1s bot1n 0 cparasitic c=17f
-XWTOPN_1s top1n 0 cparasitic c=5f
+XLAYOUTBOT1N bot1n 0 cparasitic c=40f
+XLAYOUTTOP1N top1n 0 cparasitic c=31f
 
 * Integrating network on p2 with FIA1 at mid-droop
 * Copy integrator1's p2 network under its own instance names with the suffix _1i
@@ -122,19 +123,25 @@ XENP_1i sp2 off rt2 vdd sg13_lv_pmos w=8u l=0.13u as=2.72p ad=2.72p ps=16.68u pd
 XCRESA_1i rt2 rb2 cap_cmim w=44.7u l=44.7u
 XCRESB_1i rb2 rt2 cap_cmim w=44.7u l=44.7u
 
-* Estimated wire loads of integrator1
-XWBOTP_1i bot2p 0 cparasitic c=17f
-XWBOTN_1i bot2n 0 cparasitic c=17f
-XWSUMP_1i sum2p 0 cparasitic c=5f
-XWSUMN_1i sum2n 0 cparasitic c=5f
-XWOUTP_1i out2p 0 cparasitic c=70f
-XWOUTN_1i out2n 0 cparasitic c=70f
-XWCMP_1i cm2p 0 cparasitic c=6f
-XWCMN_1i cm2n 0 cparasitic c=6f
-XWRT_1i rt2 0 cparasitic c=46f
-XWRB_1i rb2 0 cparasitic c=46f
-XWSP_1i sp2 0 cparasitic c=5f
-XWSN_1i sn2 0 cparasitic c=5f
+* Extracted loads of the drawn integrator1
+* Take each node's capacitance to supplies, VCM and clock lines from the extracted layout, the larger side of each pair
+* Keep the two couplings across the pairs that reach the virtual grounds and the outputs
+XLAYOUTBOT2P bot2p 0 cparasitic c=40f
+XLAYOUTBOT2N bot2n 0 cparasitic c=40f
+XLAYOUTSUM2P sum2p 0 cparasitic c=58f
+XLAYOUTSUM2N sum2n 0 cparasitic c=58f
+XLAYOUTOUT2P out2p 0 cparasitic c=88f
+XLAYOUTOUT2N out2n 0 cparasitic c=88f
+XLAYOUTCM2P cm2p 0 cparasitic c=21f
+XLAYOUTCM2N cm2n 0 cparasitic c=21f
+XLAYOUTRT2 rt2 0 cparasitic c=51f
+XLAYOUTRB2 rb2 0 cparasitic c=48f
+XLAYOUTSP2 sp2 0 cparasitic c=6f
+XLAYOUTSN2 sn2 0 cparasitic c=5f
+XLAYOUTTOP2P top2p 0 cparasitic c=31f
+XLAYOUTTOP2N top2n 0 cparasitic c=31f
+XLAYOUTSUM2 sum2p sum2n cparasitic c=18f
+XLAYOUTOUT2 out2p out2n cparasitic c=28f
 
 * Cs2 of integrator2 on the first integrator's output
 XS1P_2s out2p loadp on off vdd 0 tgate wn=4u wp=4u l=0.25u

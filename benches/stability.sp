@@ -103,21 +103,25 @@ XENP_1 sp1 off rt1 vdd sg13_lv_pmos w=8u l=0.13u as=2.72p ad=2.72p ps=16.68u pd=
 XCRESA_1 rt1 rb1 cap_cmim w=44.7u l=44.7u
 XCRESB_1 rb1 rt1 cap_cmim w=44.7u l=44.7u
 
-* Estimated wire loads of integrator1
-XWBOTP_1 bot1p 0 cparasitic c=17f
-XWBOTN_1 bot1n 0 cparasitic c=17f
-XWTOPP_1 top1p 0 cparasitic c=5f
-XWTOPN_1 top1n 0 cparasitic c=5f
-XWSUMP_1 sum1p 0 cparasitic c=5f
-XWSUMN_1 sum1n 0 cparasitic c=5f
-XWOUTP_1 out1p 0 cparasitic c=70f
-XWOUTN_1 out1n 0 cparasitic c=70f
-XWCMP_1 cm1p 0 cparasitic c=6f
-XWCMN_1 cm1n 0 cparasitic c=6f
-XWRT_1 rt1 0 cparasitic c=46f
-XWRB_1 rb1 0 cparasitic c=46f
-XWSP_1 sp1 0 cparasitic c=5f
-XWSN_1 sn1 0 cparasitic c=5f
+* Extracted loads of the drawn integrator1
+* Take each node's capacitance to supplies, VCM and clock lines from the extracted layout, the larger side of each pair
+* Keep the two couplings across the pairs that reach the virtual grounds and the outputs
+XLAYOUTBOT1P bot1p 0 cparasitic c=40f
+XLAYOUTBOT1N bot1n 0 cparasitic c=40f
+XLAYOUTTOP1P top1p 0 cparasitic c=31f
+XLAYOUTTOP1N top1n 0 cparasitic c=31f
+XLAYOUTSUM1P sum1p 0 cparasitic c=58f
+XLAYOUTSUM1N sum1n 0 cparasitic c=58f
+XLAYOUTOUT1P out1p 0 cparasitic c=88f
+XLAYOUTOUT1N out1n 0 cparasitic c=88f
+XLAYOUTCM1P cm1p 0 cparasitic c=21f
+XLAYOUTCM1N cm1n 0 cparasitic c=21f
+XLAYOUTRT1 rt1 0 cparasitic c=51f
+XLAYOUTRB1 rb1 0 cparasitic c=48f
+XLAYOUTSP1 sp1 0 cparasitic c=6f
+XLAYOUTSN1 sn1 0 cparasitic c=5f
+XLAYOUTSUM1 sum1p sum1n cparasitic c=18f
+XLAYOUTOUT1 out1p out1n cparasitic c=28f
 
 * Cs2 of integrator2 on the first integrator's output
 XS1P_2s out1p load1p on off vdd 0 tgate wn=4u wp=4u l=0.25u

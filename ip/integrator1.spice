@@ -130,24 +130,4 @@ XRSP SUMP VCM RESET RESET_B VDD VSS tgate wn=8u wp=8u l=0.25u
 XRSN SUMN VCM RESET RESET_B VDD VSS tgate wn=8u wp=8u l=0.25u
 XROP OUTP VCM RESET RESET_B VDD VSS tgate wn=8u wp=8u l=0.25u
 XRON OUTN VCM RESET RESET_B VDD VSS tgate wn=8u wp=8u l=0.25u
-
-* Bottom-plate and wire loads
-XWBOTP BOTP VSS cparasitic c=17f
-XWBOTN BOTN VSS cparasitic c=17f
-XWTOPP TOPP VSS cparasitic c=5f
-XWTOPN TOPN VSS cparasitic c=5f
-XWSUMP SUMP VSS cparasitic c=5f
-XWSUMN SUMN VSS cparasitic c=5f
-XWOUTP OUTP VSS cparasitic c=70f
-XWOUTN OUTN VSS cparasitic c=70f
-XWXP XP VSS cparasitic c=5f
-XWXN XN VSS cparasitic c=5f
-XWCMP CMP VSS cparasitic c=6f
-XWCMN CMN VSS cparasitic c=6f
-XWENABLE enable VSS cparasitic c=3f
-XWENABLEB enable_b VSS cparasitic c=3f
-XWRT RT VSS cparasitic c=46f
-XWRB RB VSS cparasitic c=46f
-XWSP SP VSS cparasitic c=5f
-XWSN SN VSS cparasitic c=5f
 .ends integrator1
