@@ -1,8 +1,11 @@
 #!/usr/bin/env python3
 """Error, power and common-mode budgets"""
 
+import ast
 import math
+import re
 import time
+from pathlib import Path
 
 import numpy as np
 
@@ -36,6 +39,18 @@ COMPARATOR_INPUT = 20e-15
 RECHARGE_WIDTH_UM = 4.0
 RECHARGE_LENGTH_UM = 0.13
 
+# Typical cap_cmim of the kit, per um2 and per um of edge
+MIM_AREA = 1.5e-15
+MIM_PERIMETER = 40e-18
+
+# Netlist reading
+SUFFIXES = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12,
+            "f": 1e-15, "a": 1e-18}
+NUMBER = re.compile(r"((?:\d+\.?\d*|\.\d+)(?:e[+-]?\d+)?)(meg|[tgkmunpfa])?")
+EXPRESSION_TOKEN = re.compile(r"(?:\d+\.?\d*|\.\d+)(?:e[+-]?\d+)?(?:meg|[tgkmunpfa])?(?![a-z_])|[a-z_]\w*|[-+*/()]|\s+",
+                              re.IGNORECASE)
+SPICE_TOKEN = re.compile(r"[^\s=]+=\{[^}]*\}|\S+")
+
 # FIA targets
 GAP = 3e-9
 ENABLE = PERIOD / 2 - GAP
@@ -60,6 +75,231 @@ COMMON_MODE_CYCLES = 2000
 CM_TARGET = 0.03
 STROBE_PERIOD = 195.3125e-9
 
+
+# Design sizes from the netlists
+
+def read_value(text, params=None):
+    """Number of a SPICE value with an optional scale suffix, or of a {expression} over parameters"""
+    params = params or {}
+    text = text.strip()
+    if text.startswith("{") and text.endswith("}"):
+        return evaluate_expression(text[1:-1], params)
+    number = read_number(text)
+    if number is None:
+        raise SimulationError(f"cannot read the value {text!r}")
+    return number
+
+
+def read_number(text):
+    match = NUMBER.fullmatch(text.strip().lower())
+    if not match:
+        return None
+    return float(match.group(1)) * SUFFIXES.get(match.group(2) or "", 1.0)
+
+
+def evaluate_expression(text, params):
+    """Arithmetic of numbers and parameter names, with + - * / and brackets only"""
+    if "".join(EXPRESSION_TOKEN.findall(text)) != text:
+        raise SimulationError(f"cannot read the expression {{{text}}}")
+    pieces = []
+    for token in EXPRESSION_TOKEN.findall(text):
+        if token.isspace():
+            continue
+        if token in "+-*/()":
+            pieces.append(token)
+            continue
+        number = read_number(token)
+        if number is not None:
+            pieces.append(repr(number))
+        elif token.lower() in params:
+            pieces.append(repr(params[token.lower()]))
+        else:
+            raise SimulationError(f"no value for {token!r} in {{{text}}}")
+    try:
+        tree = ast.parse(" ".join(pieces), mode="eval")
+    except SyntaxError:
+        raise SimulationError(f"cannot read the expression {{{text}}}") from None
+    return arithmetic(tree.body, text)
+
+
+def arithmetic(node, text):
+    operators = {ast.Add: lambda a, b: a + b, ast.Sub: lambda a, b: a - b,
+                 ast.Mult: lambda a, b: a * b, ast.Div: lambda a, b: a / b}
+    if isinstance(node, ast.Constant) and isinstance(node.value, float):
+        return node.value
+    if isinstance(node, ast.UnaryOp) and isinstance(node.op, (ast.USub, ast.UAdd)):
+        value = arithmetic(node.operand, text)
+        return -value if isinstance(node.op, ast.USub) else value
+    if isinstance(node, ast.BinOp) and type(node.op) in operators:
+        return operators[type(node.op)](arithmetic(node.left, text), arithmetic(node.right, text))
+    raise SimulationError(f"cannot read the expression {{{text}}}")
+
+
+def read_subcircuits(path):
+    """Subcircuits of a SPICE file by name, each with its default parameters and X instances"""
+    path = Path(path)
+    if not path.is_file():
+        raise SimulationError(f"{path} is missing, so the design sizes cannot be read")
+    lines = []
+    for raw in path.read_text().splitlines():
+        line = raw.strip()
+        if not line or line.startswith("*"):
+            continue
+        if line.startswith("+") and lines:
+            lines[-1] += " " + line[1:]
+        else:
+            lines.append(line)
+
+    subcircuits, current = {}, None
+    for line in lines:
+        tokens = SPICE_TOKEN.findall(line)
+        keyword = tokens[0].lower()
+        positional = [token.lower() for token in tokens if "=" not in token]
+        named = dict(token.split("=", 1) for token in tokens if "=" in token)
+        named = {key.lower(): value for key, value in named.items()}
+        if keyword == ".subckt":
+            current = {"name": positional[1], "ports": positional[2:], "params": {}, "instances": []}
+            for key, value in named.items():
+                current["params"][key] = read_value(value, current["params"])
+            subcircuits[current["name"]] = current
+        elif keyword == ".ends":
+            current = None
+        elif current is None:
+            continue
+        elif keyword == ".param":
+            for key, value in named.items():
+                current["params"][key] = read_value(value, current["params"])
+        elif keyword.startswith("x") and len(positional) >= 3:
+            current["instances"].append({"name": positional[0], "nodes": positional[1:-1],
+                                         "model": positional[-1], "params": named})
+        else:
+            raise SimulationError(f"{path} has a line in .subckt {current['name']} that this script "
+                                  f"cannot read: {line}")
+    return subcircuits
+
+
+def subcircuit(path, name):
+    found = read_subcircuits(path)
+    if name not in found:
+        raise SimulationError(f"{path} holds no .subckt {name}")
+    return found[name]
+
+
+def size(instance, name, params):
+    if name not in instance["params"]:
+        raise SimulationError(f"{instance['name']} has no {name}=")
+    return read_value(instance["params"][name], params)
+
+
+def mim_capacitance(width_um, length_um):
+    return MIM_AREA * width_um * length_um + MIM_PERIMETER * 2 * (width_um + length_um)
+
+
+def fia_from_subcircuit(cell, params, label):
+    """Inverter sizes, reservoir and plate loads of the FIA inside one subcircuit
+
+    The reservoir is the antiparallel cap_cmim pair, its top plate is the one that a PMOS recharges from VDD,
+    the rails are the far sides of the enable switches, and the inverters are the devices sourced from the rails.
+    """
+    mos = [item for item in cell["instances"] if item["model"] in gmid.DEVICES.values()]
+    for item in mos:
+        if len(item["nodes"]) != 4:
+            raise SimulationError(f"{label}: {item['name']} has {len(item['nodes'])} nodes, not d g s b")
+
+    # Find the reservoir
+    mims = [item for item in cell["instances"] if item["model"] == "cap_cmim"]
+    reversed_pairs = [item for item in mims
+                      if any(other["nodes"] == item["nodes"][::-1] for other in mims)]
+    plate_nodes = {node for item in reversed_pairs for node in item["nodes"]}
+    if len(reversed_pairs) < 2 or len(plate_nodes) != 2:
+        raise SimulationError(f"{label}: no single antiparallel cap_cmim pair for the reservoir")
+    reservoir = sum(mim_capacitance(size(item, "w", params) * 1e6, size(item, "l", params) * 1e6)
+                    for item in reversed_pairs)
+
+    # Tell the top plate by its recharge PMOS
+    def channel(item):
+        return item["nodes"][0], item["nodes"][2]
+
+    def device(item):
+        return "nmos" if item["model"] == gmid.DEVICES["nmos"] else "pmos"
+
+    top = {node for node in plate_nodes for item in mos
+           if device(item) == "pmos" and set(channel(item)) == {node, "vdd"}}
+    bottom = {node for node in plate_nodes for item in mos
+              if device(item) == "nmos" and set(channel(item)) == {node, "vss"}}
+    if len(top) != 1 or len(bottom) != 1 or top == bottom:
+        raise SimulationError(f"{label}: no recharge switch pair from VDD and VSS to the reservoir plates")
+    plates = {"top": top.pop(), "bottom": bottom.pop()}
+
+    # Find the rails behind the enable switches
+    rails = {}
+    for side, kind, supply in (("top", "pmos", "vdd"), ("bottom", "nmos", "vss")):
+        far = {node for item in mos if device(item) == kind and plates[side] in channel(item)
+               for node in channel(item) if node not in (plates[side], supply)}
+        if len(far) != 1:
+            raise SimulationError(f"{label}: expected one enable switch on the {side} plate, found {len(far)}")
+        rails[kind] = far.pop()
+
+    # Collect the inverters by output
+    outputs = {}
+    for item in mos:
+        kind = device(item)
+        if item["nodes"][2] == rails[kind] and item["nodes"][0] != plates["top" if kind == "pmos" else "bottom"]:
+            entry = outputs.setdefault(item["nodes"][0], {"nmos": [], "pmos": []})
+            entry[kind].append((size(item, "w", params) * 1e6, size(item, "l", params) * 1e6))
+    if len(outputs) != 2 or any(not entry["nmos"] or not entry["pmos"] for entry in outputs.values()):
+        raise SimulationError(f"{label}: expected two inverters on the rails, found outputs {sorted(outputs)}")
+    inverters = []
+    for entry in outputs.values():
+        inverter = {}
+        for kind, prefix in (("nmos", "n"), ("pmos", "p")):
+            lengths = {round(length, 6) for _, length in entry[kind]}
+            if len(lengths) != 1:
+                raise SimulationError(f"{label}: {kind} devices of one inverter differ in length")
+            inverter["w" + prefix] = round(sum(width for width, _ in entry[kind]), 6)
+            inverter["l" + prefix] = lengths.pop()
+        inverters.append(inverter)
+    if inverters[0] != inverters[1]:
+        raise SimulationError(f"{label}: the two inverters differ, {inverters[0]} and {inverters[1]}")
+
+    # Sum each plate's wire load and switch junctions
+    loads = {}
+    for side in ("top", "bottom"):
+        node = plates[side]
+        wires = [size(item, "c", params) for item in cell["instances"]
+                 if item["model"] == "cparasitic" and node in item["nodes"]]
+        if not wires:
+            raise SimulationError(f"{label}: no wire load on the {side} reservoir plate {node}")
+        junctions = [(device(item), round(size(item, "w", params) * 1e6, 6),
+                      round(size(item, "l", params) * 1e6, 6))
+                     for item in mos for terminal in channel(item) if terminal == node]
+        loads[side] = {"wire": sum(wires), "junctions": junctions}
+    return dict(inverters[0], reservoir=reservoir, plates=loads, source=label)
+
+
+def design_fias(folder=None):
+    """FIA1 as written out in integrator1, and FIA2 as integrator2 instantiates the shared cell"""
+    folder = Path(folder or ROOT / "ip")
+
+    def name(file):
+        path = (folder / file).resolve()
+        return str(path.relative_to(ROOT)) if path.is_relative_to(ROOT) else str(path)
+
+    first = fia_from_subcircuit(subcircuit(folder / "integrator1.spice", "integrator1"), {},
+                                name("integrator1.spice"))
+    second_cell = subcircuit(folder / "integrator2.spice", "integrator2")
+    instances = [item for item in second_cell["instances"] if item["model"] == "fia"]
+    if len(instances) != 1:
+        raise SimulationError(f"{name('integrator2.spice')} has {len(instances)} instances of fia, not one")
+
+    # Set the shared cell's defaults, then the instance's own values
+    shared = subcircuit(folder / "fia.spice", "fia")
+    params = dict(shared["params"])
+    for key, value in instances[0]["params"].items():
+        params[key] = read_value(value)
+    second = fia_from_subcircuit(shared, params, f"{name('fia.spice')} as {instances[0]['name'].upper()} "
+                                                 f"in {name('integrator2.spice')}")
+    return first, second
 
 # Reservoir droop, a hand model
 
@@ -169,6 +409,8 @@ def network(stage, fia, corner, a1):
 
 def plates(fia, corner, reservoir):
     """Substrate capacitance of the top (PMOS) and bottom (NMOS) reservoir plates"""
+    if "plates" in fia:
+        return tuple(netlist_plate(fia["plates"][side], corner) for side in ("top", "bottom"))
     mim = MIM_SUBSTRATE * reservoir / 2
     recharge = RECHARGE_WIDTH_UM * 1e-15
     top = (mim + WIRE + 2 * fia["wp"] * gmid.at_vgs("pmos", corner, fia["lp"], "cjs_ff_um", 0.45) * 1e-15
@@ -178,9 +420,25 @@ def plates(fia, corner, reservoir):
     return top, bottom
 
 
+def netlist_plate(load, corner):
+    """Wire load and switch junctions on one reservoir plate of the design
+
+    The wire load already holds the MIM bottom plate. The inverter sources sit on the rails behind the enable
+    switches, and only the plates are returned to the supplies each cycle, so the rails' capacitance carries no
+    net charge from the outputs and is left out.
+    """
+    junctions = sum(width * gmid.at_vgs(device, corner, length, "cjs_ff_um", 1.2)
+                    for device, width, length in load["junctions"])
+    return load["wire"] + junctions * 1e-15
+
+
+def reservoir_of(stage, fia):
+    return fia.get("reservoir", CRES1 if stage == 1 else CRES2)
+
+
 def evaluate(stage, fia, a1):
     """Droop, settling and power of one FIA at the sizing corners"""
-    reservoir = CRES1 if stage == 1 else CRES2
+    reservoir = reservoir_of(stage, fia)
     results = {}
     for corner in SIZING_CORNERS:
         state = droop(fia, corner, CORNERS[corner]["vdd"], reservoir)
@@ -361,9 +619,9 @@ def settled_cycle(history):
 
 # Report
 
-def print_fia(stage, fia, results):
+def print_fia(stage, fia, results, origin):
     progress(SCRIPT, f"FIA{stage}: NMOS {fia['wn']:g}/{fia['ln']:g} um, PMOS {fia['wp']:g}/{fia['lp']:g} um "
-                     f"per inverter (hand model)")
+                     f"per inverter ({origin})")
     print("   corner   Vres start  end (V)  gm/ID n+p start  end (1/V)  gain start  end (dB)  "
           "settling (tau)  Q (pC)  P (uW)", flush=True)
     for corner, state in results.items():
@@ -377,6 +635,27 @@ def print_fia(stage, fia, results):
                      f"PMOS gm/ID {tt['gm_id_p']:.1f} at VSG {tt['vsgp']:.3f} V")
 
 
+def print_design(stage, fia):
+    progress(SCRIPT, f"FIA{stage} from {fia['source']}: NMOS {fia['wn']:g}/{fia['ln']:g} um, "
+                     f"PMOS {fia['wp']:g}/{fia['lp']:g} um per inverter, reservoir "
+                     f"{fia['reservoir'] * 1e12:.3f} pF")
+    for side in ("top", "bottom"):
+        load = fia["plates"][side]
+        switches = ", ".join(f"{device} {width:g}/{length:g} um" for device, width, length in load["junctions"])
+        progress(SCRIPT, f"  {side} plate: wire load {load['wire'] * 1e15:.1f} fF, switch junctions {switches}")
+
+
+def common_mode_verdict(rows):
+    """Cases and integrators whose equilibrium lies more than the plan's target from VCM"""
+    outside = []
+    for index, corner in enumerate(rows["corner"]):
+        for stage in (1, 2):
+            offset = rows[f"offset{stage}_mv"][index]
+            if abs(offset) > CM_TARGET * 1e3:
+                outside.append((f"int{stage}", corner, rows["vdd"][index], offset))
+    return outside
+
+
 def main():
     start = time.monotonic()
     chosen = coefficients.chosen()
@@ -385,17 +664,12 @@ def main():
     progress(SCRIPT, f"a1 = {a1:g}, b2 = {b2:g}, Cint1 = {CS1 / a1 * 1e12:g} pF, "
                      f"switches {switch['width_um']:g}/{switch['l_um']:g} um")
 
-    blocks = [name for name in ("fia", "integrator1") if (ROOT / "ip" / f"{name}.spice").is_file()]
-    if len(blocks) < 2:
-        progress(SCRIPT, "ip/fia.spice and ip/integrator1.spice are not both in the tree, so every FIA, "
-                         "reservoir and common-mode figure below is a HAND ESTIMATE from the gm/ID tables")
-    else:
-        progress(SCRIPT, "ip/fia.spice and ip/integrator1.spice exist, but this script still sizes from "
-                         "its own hand model; the fia_gain bench gives the measured reservoir voltage")
-
-    # Size both FIAs
+    progress(SCRIPT, "the hand sizing and the error budget use FIA sizes that this script picks itself")
+    progress(SCRIPT, "the design FIA, power and common-mode tables use the sizes read from the netlists")
     progress(SCRIPT, f"hand model: inverter inputs and outputs at VCM so VDS = VGS, reservoir recharged to "
                      f"VDD, enabled for {ENABLE * 1e9:.1f} ns, signal charge left out")
+
+    # Size both FIAs by hand
     fias = []
     for stage in (1, 2):
         progress(SCRIPT, f"sizing FIA{stage} over L = {', '.join(f'{value:g}' for value in FIA_LENGTHS_UM)} um")
@@ -403,7 +677,7 @@ def main():
         fias.append(fia)
         progress(SCRIPT, f"  best gain at tt of any size {best_gain:.1f} dB; the least gate load that "
                          f"reaches {GAIN_TARGET_DB:g} dB at tt is kept, or else the most gain")
-        print_fia(stage, fia, results)
+        print_fia(stage, fia, results, "hand sizing")
         rows = {"corner": list(results)}
         for name in ("start", "end", "middle", "gm_id_start", "gm_id_end", "gain_start_db", "gain_db",
                      "settle_count", "charge", "power"):
@@ -411,7 +685,7 @@ def main():
         simulator.write_csv(BUILD / f"budget_fia{stage}.csv", rows)
 
     # Thermal noise
-    progress(SCRIPT, "in-band error budget at -6 dBFS, 85 C")
+    progress(SCRIPT, "in-band error budget at -6 dBFS, 85 C, with the hand-sized FIAs")
     noise, gammas, nodes = sampled_noise(fias, a1, b2)
     gains = [min(evaluate(stage, fia, a1)[corner]["gain_db"] for corner in SIZING_CORNERS)
              for stage, fia in ((1, fias[0]), (2, fias[1]))]
@@ -447,15 +721,29 @@ def main():
     if thermal > NOISE_LIMIT:
         progress(SCRIPT, "  WARNING: the thermal noise estimate exceeds the specification's limit")
 
+    # Read the design's FIAs
+    progress(SCRIPT, "design sizes from the netlists, for the FIA, power and common-mode tables below")
+    design = design_fias()
+    for stage, fia in enumerate(design, start=1):
+        print_design(stage, fia)
+        results = evaluate(stage, fia, a1)
+        print_fia(stage, fia, results, "design, hand droop model")
+        rows = {"corner": list(results)}
+        for name in ("start", "end", "middle", "gm_id_start", "gm_id_end", "gain_start_db", "gain_db",
+                     "settle_count", "charge", "power"):
+            rows[name] = [results[corner][name] for corner in results]
+        simulator.write_csv(BUILD / f"budget_design_fia{stage}.csv", rows)
+
     # Power
-    progress(SCRIPT, "power of the reservoirs at every corner (hand model, full recharge each cycle)")
+    progress(SCRIPT, "power of the reservoirs at every corner with the design sizes (hand droop model, "
+                     "full recharge each cycle)")
     print("   corner   VDD (V)  FIA1 Q (pC)  P (uW)  FIA2 Q (pC)  P (uW)", flush=True)
     power_rows = {"corner": [], "vdd": [], "fia1_charge_pc": [], "fia1_uw": [], "fia2_charge_pc": [],
                   "fia2_uw": []}
     for corner, setting in CORNERS.items():
         fields = []
-        for stage, fia in ((1, fias[0]), (2, fias[1])):
-            reservoir = CRES1 if stage == 1 else CRES2
+        for stage, fia in enumerate(design, start=1):
+            reservoir = reservoir_of(stage, fia)
             state = droop(fia, corner, setting["vdd"], reservoir)
             charge = supply_charge(state, fia, corner, reservoir)
             fields += [charge * 1e12, setting["vdd"] * charge / PERIOD * 1e6]
@@ -474,8 +762,8 @@ def main():
 
     # Common mode
     progress(SCRIPT, f"common-mode charge per cycle and equilibrium with Ccm1 = {CCM1 * 1e15:g} fF and "
-                     f"Ccm2 = {CCM2 * 1e15:g} fF, {COMMON_MODE_CYCLES} cycles from RESET release (hand model, "
-                     f"strobe charge from a transient of the comparator)")
+                     f"Ccm2 = {CCM2 * 1e15:g} fF, {COMMON_MODE_CYCLES} cycles from RESET release (design sizes, "
+                     f"hand droop model, strobe charge from a transient of the comparator)")
     print("   case          shift of mid (mV)  charge per side (fC)        simple (mV)     equilibrium (mV)"
           "       settled by", flush=True)
     print("                  FIA1    FIA2        int1     int2   strobe  q/Ccm1 q/Ccm2  int1  int2  FIA2 input"
@@ -485,11 +773,11 @@ def main():
                                      "offset2_mv", "fia2_input_mv", "cycles1", "cycles2")}
     worst = 0.0
     for corner, vdd in COMMON_MODE_CASES:
-        charge1, state1 = injected_charge(fias[0], corner, vdd, CRES1)
-        charge2, state2 = injected_charge(fias[1], corner, vdd, CRES2)
+        charge1, state1 = injected_charge(design[0], corner, vdd, reservoir_of(1, design[0]))
+        charge2, state2 = injected_charge(design[1], corner, vdd, reservoir_of(2, design[1]))
         strobe = strobe_charge(corner, vdd)
-        node1 = network(1, fias[0], corner, a1)
-        node2 = network(2, fias[1], corner, a1)
+        node1 = network(1, design[0], corner, a1)
+        node2 = network(2, design[1], corner, a1)
         history1, history2, history_gate2 = common_mode_run(charge1, charge2, node1, node2, ccm1=CCM1,
                                                             strobe=strobe)
         values = [corner, vdd, (state1["middle"] - vdd / 2) * 1e3, (state2["middle"] - vdd / 2) * 1e3,
@@ -503,9 +791,17 @@ def main():
               f"{values[6]:8.2f} {values[7]:7.1f} {values[8]:6.1f} {values[9]:5.1f} {values[10]:5.1f} "
               f"{values[11]:9.1f} {values[12]:7d} {values[13]:5d}", flush=True)
     simulator.write_csv(BUILD / "budget_common_mode.csv", cm_rows)
-    verdict = "within" if worst <= CM_TARGET else "OUTSIDE"
+    outside = common_mode_verdict(cm_rows)
+    verdict = "OUTSIDE" if outside else "within"
     progress(SCRIPT, f"  largest equilibrium {worst * 1e3:.1f} mV from VCM, {verdict} the plan's "
                      f"{CM_TARGET * 1e3:g} mV, half of the specification's {CM_LIMIT * 1e3:g} mV")
+    if outside:
+        progress(SCRIPT, f"  {len(outside)} equilibria lie more than {CM_TARGET * 1e3:g} mV from VCM:")
+        for name, corner, vdd, offset in outside:
+            print(f"   {name} at {corner} {vdd:.2f} V: {offset:+.1f} mV, "
+                  f"{abs(offset) - CM_TARGET * 1e3:.1f} mV beyond", flush=True)
+    else:
+        progress(SCRIPT, f"  every equilibrium of both integrators lies within {CM_TARGET * 1e3:g} mV of VCM")
     progress(SCRIPT, f"done in {time.monotonic() - start:.0f} s")
 
 

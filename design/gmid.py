@@ -10,7 +10,7 @@ import simulator
 from simulator import BUILD, CORNERS, ROOT, SimulationError, progress
 
 SCRIPT = "gmid"
-LENGTHS_UM = (0.13, 0.18, 0.25, 0.35, 0.5, 0.75, 1.0, 2.0)
+LENGTHS_UM = (0.13, 0.18, 0.25, 0.35, 0.5, 0.75, 1.0, 2.0, 6.0, 8.0)
 TGATE_LENGTHS_UM = (0.13, 0.18, 0.25, 0.35)
 TGATE_WIDTHS_UM = (1.0, 4.0, 8.0, 16.0)
 SWITCH_LENGTH_UM = 0.25

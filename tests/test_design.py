@@ -1,6 +1,7 @@
 """Design script tests"""
 
 import math
+import shutil
 import sys
 from pathlib import Path
 
@@ -181,6 +182,124 @@ def test_common_mode_equilibrium_known_answer():
     # Expect Ccm1 to take its share of the charge
     output1, _, _ = budget.common_mode_run(charge1, charge2, node1, node2, ccm1=100e-15, cycles=6000)
     assert output1[-1] == pytest.approx(charge1 / (100e-15 + 1 / (1 / budget.CS2 + 1 / budget.CD2)), rel=0.01)
+
+
+def test_common_mode_verdict_names_each_miss():
+    rows = {"corner": ["tt", "ff_hot", "ss_cold"], "vdd": [1.2, 1.32, 1.08],
+            "offset1_mv": [10.0, 30.4, -31.0], "offset2_mv": [-5.0, 17.6, 29.9]}
+    assert budget.common_mode_verdict(rows) == [("int1", "ff_hot", 1.32, 30.4), ("int1", "ss_cold", 1.08, -31.0)]
+    rows["offset1_mv"] = [10.0, 30.0, -29.9]
+    assert budget.common_mode_verdict(rows) == []
+
+
+# Design sizes from the netlists
+
+SIZES = CASES / "design_sizes"
+
+
+@pytest.mark.parametrize("text, params, expected", [
+    ("8u", {}, 8e-6),
+    ("1.36p", {}, 1.36e-12),
+    ("10f", {}, 10e-15),
+    ("2meg", {}, 2e6),
+    ("0.13U", {}, 0.13e-6),
+    ("1e10", {}, 1e10),
+    ("{wpmos/2*0.34u}", {"wpmos": 4e-6}, 0.68e-12),
+    ("{2*(wswitch+0.34u)}", {"wswitch": 1.5e-6}, 3.68e-6),
+    ("{1.8e-5*wres*wres+10f}", {"wres": 25.8e-6}, 21.98152e-15),
+    ("{-lnmos}", {"lnmos": 6e-6}, -6e-6),
+])
+def test_read_value_known_answers(text, params, expected):
+    assert budget.read_value(text, params) == pytest.approx(expected, rel=1e-12)
+
+
+@pytest.mark.parametrize("text, message", [
+    ("eight", "cannot read the value"),
+    ("8uu", "cannot read the value"),
+    ("{wres*2}", "no value for 'wres'"),
+    ("{2**3}", "cannot read the expression"),
+    ("{__import__('os')}", "cannot read the expression"),
+])
+def test_read_value_rejects(text, message):
+    with pytest.raises(simulator.SimulationError, match=message):
+        budget.read_value(text)
+
+
+def test_design_sizes_known_answer():
+    first, second = budget.design_fias(SIZES)
+    assert {key: first[key] for key in ("wn", "ln", "wp", "lp")} == {"wn": 4.0, "ln": 8.0, "wp": 6.0, "lp": 0.5}
+    assert first["reservoir"] == pytest.approx(2 * (1.5e-15 * 900 + 40e-18 * 120))
+    assert first["plates"]["top"]["wire"] == pytest.approx(40e-15)
+    assert first["plates"]["top"]["junctions"] == [("pmos", 4.0, 0.13)] * 2
+    assert first["plates"]["bottom"]["junctions"] == [("nmos", 2.0, 0.13)] * 2
+    assert first["source"] == "tests/cases/design_sizes/integrator1.spice"
+
+    # Expect the instance's values over the cell's defaults
+    assert {key: second[key] for key in ("wn", "ln", "wp", "lp")} == {"wn": 1.0, "ln": 6.0, "wp": 6.0, "lp": 0.5}
+    assert second["reservoir"] == pytest.approx(2 * (1.5e-15 * 100 + 40e-18 * 40))
+    assert second["plates"]["top"]["wire"] == pytest.approx(1.8e-15 + 10e-15)
+    assert second["plates"]["bottom"]["wire"] == pytest.approx(17e-15)
+    assert second["plates"]["top"]["junctions"] == [("pmos", 2.0, 0.13)] * 2
+    assert second["plates"]["bottom"]["junctions"] == [("nmos", 1.0, 0.13)] * 2
+
+
+@pytest.fixture
+def sizes_copy(tmp_path):
+    folder = tmp_path / "ip"
+    shutil.copytree(SIZES, folder)
+    return folder
+
+
+def edit(path, old, new):
+    text = path.read_text()
+    assert old in text
+    path.write_text(text.replace(old, new, 1))
+
+
+@pytest.mark.parametrize("file, old, new, message", [
+    ("integrator1.spice", "XFIANP OUTN SUMN SN VSS sg13_lv_nmos w=4u", "XFIANP OUTN SUMN SN VSS sg13_lv_nmos",
+     "xfianp has no w="),
+    ("integrator1.spice", "XFIAPN2 OUTP SUMP SP VDD sg13_lv_pmos w=3u l=0.5u",
+     "XFIAPN2 OUTP SUMP SP VDD sg13_lv_pmos w=3u l=0.35u", "differ in length"),
+    ("integrator1.spice", "XFIANN OUTP SUMP SN VSS sg13_lv_nmos w=4u", "XFIANN OUTP SUMP SN VSS sg13_lv_nmos w=5u",
+     "the two inverters differ"),
+    ("integrator1.spice", "XCRESB RB RT", "XCRESB RT RB", "antiparallel"),
+    ("integrator1.spice", "XWRT RT VSS cparasitic c=40f", "", "no wire load on the top"),
+    ("integrator1.spice", "XENP SP enable_b RT VDD", "XENP SP enable_b VDD VDD", "one enable switch on the top"),
+    ("integrator1.spice", "XRCHP RT p1_b VDD VDD", "XRCHP RT p1_b VSS VDD", "no recharge switch pair"),
+    ("integrator1.spice", ".ends integrator1", "M1 OUTP SUMP SN VSS nmos\n.ends integrator1", "cannot read"),
+    ("fia.spice", "wpmos=6u ", "", "no value for 'wpmos'"),
+    ("fia.spice", "XCRESA RT RB cap_cmim w={wres} l={wres}", "XCRESA RT RB cap_cmim l={wres}", "xcresa has no w="),
+    ("integrator2.spice", "XFIA SUMN", "XAMPLIFIER SUMN SUMP OUTP OUTN enable enable_b p2 p2_b VDD VSS fia\nXFIA SUMN",
+     "2 instances of fia"),
+    ("integrator2.spice", ".subckt integrator2", ".subckt integrator_two", "no .subckt integrator2"),
+])
+def test_design_sizes_reject(sizes_copy, file, old, new, message):
+    edit(sizes_copy / file, old, new)
+    with pytest.raises(simulator.SimulationError, match=message):
+        budget.design_fias(sizes_copy)
+
+
+@pytest.mark.parametrize("file", ["integrator1.spice", "integrator2.spice", "fia.spice"])
+def test_design_sizes_missing_file(sizes_copy, file):
+    (sizes_copy / file).unlink()
+    with pytest.raises(simulator.SimulationError, match=f"{file} is missing"):
+        budget.design_fias(sizes_copy)
+
+
+def test_design_lengths_are_in_the_tables():
+    for fia in budget.design_fias():
+        assert fia["ln"] in gmid.LENGTHS_UM and fia["lp"] in gmid.LENGTHS_UM
+        for side in ("top", "bottom"):
+            assert all(length in gmid.LENGTHS_UM for _, _, length in fia["plates"][side]["junctions"])
+
+
+def test_netlist_plate_sums_wire_and_junctions(monkeypatch):
+    monkeypatch.setattr(gmid, "at_vgs", lambda device, corner, length, column, vgs: 1.5 if device == "pmos" else 1.0)
+    load = {"wire": 46e-15, "junctions": [("pmos", 8.0, 0.13), ("pmos", 8.0, 0.13)]}
+    assert budget.netlist_plate(load, "tt") == pytest.approx(46e-15 + 24e-15)
+    fia = {"plates": {"top": load, "bottom": {"wire": 20e-15, "junctions": [("nmos", 4.0, 0.13)]}}}
+    assert budget.plates(fia, "tt", 6e-12) == pytest.approx((70e-15, 24e-15))
 
 
 # ngspice output handling
