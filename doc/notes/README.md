@@ -1,10 +1,11 @@
 # Design notes
 
-Each note records one design failure met while the modulator was built, with its cause and its fix, or says that the fix is still open. Every figure in these notes comes from a simulation of the schematic with estimated wire loads, made on 25 December 2026 with the bench that the note names, through `signoff sim` or with the same deck in ngspice by hand. None comes from an extracted layout or from the model, which do not exist yet.
+Each note records one design failure met while the modulator was built, with its cause and its fix, or says that the fix is still open. Every figure in these notes comes from a simulation of the schematic with estimated wire loads, made on 25 December 2026 with the bench that the note names, through `signoff sim` or with the same deck in ngspice by hand. None comes from an extracted layout or from the model, which do not exist yet. The note on the common-mode budget is the exception, because its figures come from the budget script's hand model.
 
 | Note | Status |
 |---|---|
 | bench-dc-path.md | fixed |
+| budget-common-mode-sizes.md | fixed |
 | clock-delay-too-long.md | fixed |
 | comparator-latch-load.md | fixed |
 | comparator-memory-ff-hot.md | fixed |
