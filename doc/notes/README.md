@@ -1,10 +1,11 @@
 # Design notes
 
-Each note records one design failure met while the modulator was built, with its cause and its fix, or says that the fix is still open. The notes on the drawn first integrator (those whose names begin with layout or integrator1-extracted) take their figures from its GDS, through the DRC, LVS and extraction of signoff/integrator1.toml and the fia_gain deck on the extracted block, made on 25 December 2026. Every figure in the other notes comes from a simulation of the schematic with estimated wire loads, made on the same day with the bench that the note names, through `signoff sim` or with the same deck in ngspice by hand. No figure comes from the model, which does not exist yet.
+Each note records one design failure met while the modulator was built, with its cause and its fix, or says that the fix is still open. The notes on the drawn first integrator (those whose names begin with layout or integrator1-extracted) take their figures from its GDS, through the DRC, LVS and extraction of signoff/integrator1.toml and the fia_gain deck on the extracted block, made on 25 December 2026. Every figure in the other notes comes from a simulation of the schematic with estimated wire loads, made on the same day with the bench that the note names, through `signoff sim` or with the same deck in ngspice by hand. The note on the common-mode budget takes its figures from the budget script's hand model. No figure comes from the model, which does not exist yet.
 
 | Note | Status |
 |---|---|
 | bench-dc-path.md | fixed |
+| budget-common-mode-sizes.md | fixed |
 | clock-delay-too-long.md | fixed |
 | comparator-latch-load.md | fixed |
 | comparator-memory-ff-hot.md | fixed |
