@@ -22,6 +22,7 @@ Each note records one design failure met while the modulator was built, with its
 | meas-output-read-as-figure.md | fixed |
 | noise-referral.md | fixed |
 | operating-point-at-full-supply.md | fixed |
+| reference-before-supply.md | open |
 | reference-timestep.md | worked round by solver settings |
 | reset-switch-size.md | fixed |
 | stability-step-overshoot.md | fixed |
