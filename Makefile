@@ -6,7 +6,7 @@ JOBS ?= $(shell nproc)
 PYTHON ?= python3
 BENCHES := modulator_dc fia_gain noise stability offset clock_generator comparator
 
-.PHONY: setup modulator test design plot $(BENCHES)
+.PHONY: setup modulator test design plot dc_sweep $(BENCHES)
 
 # Install the Python packages that the project imports
 setup:
@@ -19,6 +19,11 @@ modulator: setup
 # Run one bench at one corner, for example make noise CORNER=ff_hot
 $(filter-out modulator_dc,$(BENCHES)) modulator_dc:
 	signoff sim $(CONFIG) $@ --corner $(CORNER)
+
+# Run the whole modulator at seven DC inputs across the stable range at tt, JOBS at a time, outside CI
+dc_sweep: setup
+	$(PYTHON) design/coefficients.py
+	$(PYTHON) benches/dc_sweep.py --jobs $(JOBS)
 
 # Run the design scripts
 design: setup
