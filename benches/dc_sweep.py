@@ -11,7 +11,7 @@ from concurrent.futures import ThreadPoolExecutor
 
 import numpy as np
 
-ROOT = os.path.join(os.path.dirname(os.path.abspath(__file__)), "..")
+ROOT = os.path.normpath(os.path.join(os.path.dirname(os.path.abspath(__file__)), ".."))
 sys.path.insert(0, ROOT)
 
 from measure.bitstream import FIRST_CYCLE, LAST_CYCLE, clock_edges, decisions, density
@@ -81,8 +81,22 @@ def judge(value, measured):
     return error, round(error, 9) <= TOLERANCE_PCT
 
 
+def stopped(folder):
+    """The line of the simulator's log that reports a stopped transient, if any."""
+    for log in glob.glob(os.path.join(folder, "spec", BENCH, "*", "run.log")):
+        with open(log, errors="replace") as handle:
+            for line in handle:
+                if "Timestep too small" in line or "simulation(s) aborted" in line:
+                    return line.strip()
+    return ""
+
+
 def run_density(folder):
     """Density over cycles 50 to 449 of one finished run, read from its waveform table."""
+    # Fail a run that ngspice stopped, because it still writes the table up to the stop
+    line = stopped(folder)
+    if line:
+        raise MeasurementError(line)
     tables = glob.glob(os.path.join(folder, "spec", BENCH, "*", "dc_sweep.txt"))
     if len(tables) != 1:
         raise MeasurementError(f"{folder} holds {len(tables)} waveform tables, one is needed")

@@ -112,3 +112,12 @@ def test_short_run_fails(tmp_path):
     write_run(str(tmp_path), first_order_bits(0.75, cycles=300))
     with pytest.raises(MeasurementError):
         dc_sweep.run_density(str(tmp_path))
+
+
+def test_stopped_run_fails(tmp_path):
+    # A full table does not rescue a run whose log reports a stop
+    write_run(str(tmp_path), first_order_bits(0.75))
+    with open(os.path.join(tmp_path, "spec", "dc_sweep", "tt_input_0.5", "run.log"), "w") as handle:
+        handle.write("doAnalyses: TRAN:  Timestep too small; time = 2.93016e-05\n")
+    with pytest.raises(MeasurementError):
+        dc_sweep.run_density(str(tmp_path))
