@@ -16,7 +16,8 @@ Each note records one design failure met while the modulator was built, with its
 | meas-card-double-run.md | fixed |
 | noise-referral.md | fixed |
 | operating-point-at-full-supply.md | fixed |
-| reference-timestep.md | worked round by solver settings |
+| psp-switch-nan.md | open |
+| reference-timestep.md | worked round by solver settings at +FS/4 only |
 | reset-switch-size.md | fixed |
 | stability-step-overshoot.md | fixed |
 | trapezoidal-comparator.md | fixed |
