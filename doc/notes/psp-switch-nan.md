@@ -25,8 +25,8 @@ Every run is at tt with the whole-modulator deck, Gear integration, reltol 1e-4 
 | ideal resistors | 0.6751 | 450 cycles, density 0.625 |
 | always-on transmission gates | 0.6751 | stopped at 22.4652 us |
 | always-on transmission gates | 0.675 | 450 cycles, density 0.625, power 25.9 uW |
-| rppd | 0.384 (-0.72 FS) | stopped at 16.8018 us |
-| rppd | 0.456 (-0.48 FS) | stopped at 19.3408 us |
+| rppd | 0.384 (-0.72 FS) | stopped at 19.3408 us |
+| rppd | 0.456 (-0.48 FS) | stopped at 16.8018 us |
 
 Replacing the rppd delays did not remove the stop, so the clock generator keeps its rppd sections. Ideal resistors in their place let one run complete, but they only move the circuit to another state, and they may not stand in the IP.
 
