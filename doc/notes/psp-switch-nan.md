@@ -14,6 +14,8 @@ Converged DC sweeps of the same PMOS and NMOS (w = 1 um, l = 0.25 um) at source 
 
 Run the deck under gdb with the invalid-operation exception unmasked, then read the instance name from the caller's stack at the first SIGFPE. Set the register directly (`set $mxcsr = 0x1b00` after the first fopen), because gdb restores every register after `call feenableexcept`. The first exception is a sqrtsd in eval_0 of psp103.osdi, and about 25 more follow in the same evaluation as the NaN spreads. None occurred earlier in the run.
 
+The same trace of the run at -0.48 FS, which stopped at 16.8018 us, found its first invalid operation at another square root in eval_0 of psp103.osdi, in n.xdut.xint2.xc2p.xn, the NMOS of the switch that resets the second integrator's Ccm2 to VCM. The bias of that device and the time of the exception were not read.
+
 ## Runs
 
 Every run is at tt with the whole-modulator deck, Gear integration, reltol 1e-4 and steps of at most 5 ns.
