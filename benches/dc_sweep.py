@@ -122,7 +122,7 @@ def simulate(value, output):
         status = subprocess.run(command, cwd=ROOT, stdout=log, stderr=subprocess.STDOUT).returncode
     minutes = (time.monotonic() - start) / 60
     if status != 0:
-        return None, minutes, f"signoff sim exited with {status}, see {folder}.log"
+        return None, minutes, stopped(folder) or f"signoff sim exited with {status}, see {folder}.log"
     try:
         return run_density(folder), minutes, ""
     except MeasurementError as error:

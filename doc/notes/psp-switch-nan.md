@@ -29,6 +29,11 @@ Every run is at tt with the whole-modulator deck, Gear integration, reltol 1e-4 
 | always-on transmission gates | 0.675 | 450 cycles, density 0.625, power 25.9 uW |
 | rppd | 0.384 (-0.72 FS) | stopped at 19.3408 us |
 | rppd | 0.456 (-0.48 FS) | stopped at 16.8018 us |
+| rppd | 0.528 (-0.24 FS) | 450 cycles, density 0.3775 |
+| rppd | 0.6 (0 FS) | 450 cycles, density 0.5 |
+| rppd | 0.672 (+0.24 FS) | stopped at 71.6844 us |
+| rppd | 0.744 (+0.48 FS) | stopped at 77.7407 us |
+| rppd | 0.816 (+0.72 FS) | 450 cycles, density 0.8575 |
 
 Replacing the rppd delays did not remove the stop, so the clock generator keeps its rppd sections. Ideal resistors in their place let one run complete, but they only move the circuit to another state, and they may not stand in the IP.
 
