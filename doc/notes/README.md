@@ -22,8 +22,9 @@ Each note records one design failure met while the modulator was built, with its
 | meas-output-read-as-figure.md | fixed |
 | noise-referral.md | fixed |
 | operating-point-at-full-supply.md | fixed |
+| psp-switch-nan.md | open |
 | reference-before-supply.md | open |
-| reference-timestep.md | worked round by solver settings |
+| reference-timestep.md | worked round by solver settings at +FS/4 only, and no longer at tt |
 | reset-switch-size.md | fixed |
 | stability-step-overshoot.md | fixed |
 | trapezoidal-comparator.md | fixed |
