@@ -22,7 +22,7 @@ $(filter-out modulator_dc,$(BENCHES)) modulator_dc:
 	signoff sim $(CONFIG) $@ --corner $(CORNER)
 
 # Run the whole modulator at seven DC inputs across the stable range at tt, JOBS at a time, outside CI
-dc_sweep: setup
+dc_sweep: setup layout
 	$(PYTHON) design/coefficients.py
 	$(PYTHON) benches/dc_sweep.py --jobs $(JOBS)
 

@@ -5,8 +5,9 @@ The plan of the modulator was reviewed before design work by reviewers who had o
 specification, the plan and the locked limits. Each finding below was worked through a failing
 case, and the plan now carries its fix. The last column names the row, test or run that covers the
 finding, and says so where that coverage is not built yet. Figures in the failing cases are the
-reviewers' hand calculations. Figures in the last column come from the sign-off run of
-25 December 2026 on the schematic.
+reviewers' hand calculations. Figures in the last column for R1 to R9 come from the sign-off
+run of 25 December 2026 on the schematic, before revision B. Figures for R10 to R12 come from the
+runs of revision B that each row names, with the first integrator extracted from its layout.
 
 .. list-table::
    :header-rows: 1
@@ -28,8 +29,8 @@ reviewers' hand calculations. Figures in the last column come from the sign-off 
        budget script states the common-mode charge per cycle at 1.08 V, 1.32 V, sf and fs.
      - The cm_drift row at every corner, and ``design/budget.py``. The row is met at tt and
        missed at ss_cold and ff_hot, where the first integrator has no restoring path of its own
-       (see the design note on the first integrator's common mode). The sf and fs crossings
-       outside CI are not run yet.
+       (see the design note on the first integrator's common mode). Revision B answers it, as
+       R10 records.
    * - R2
      - The reservoir collapses at ff_hot. A 3 to 4 pF reservoir ends p2 at 0.29 to 0.42 V,
        below the 0.5 V that a 0.3 V differential output needs, and the edge gain falls to 18 dB.
@@ -44,7 +45,9 @@ reviewers' hand calculations. Figures in the last column come from the sign-off 
      - high
      - The drawn integrator gets its layout key in the modulator configuration and a
        configuration of kind analog of its own.
-     - Not built yet. The layout of integrator1 is open in the pending list.
+     - signoff/integrator1.toml runs DRC, LVS and extraction of the drawn first integrator and
+       catches a top-plate via left out of the array. The modulator configuration simulates its
+       extracted netlist in the gain rows and the whole-modulator runs.
    * - R4
      - Settling judged against the ideal density fails a sound start-up that has a small static
        error, and never settles at 1.7 % FS.
@@ -87,4 +90,38 @@ reviewers' hand calculations. Figures in the last column come from the sign-off 
      - integrator1 does not fit its first area budget.
      - low
      - The area budget is 30,000 um² for integrator1 and 45,000 um² for the modulator.
-     - The area row, which waits for the layout.
+     - The area row of the drawn first integrator's own configuration, 27,220 um².
+   * - R10
+     - Ccm2 of 200 fF still leaves integrator2 off at ff_hot, because the comparator's input
+       devices take gate charge at every strobe while Ccm2 is on the output and give it back after
+       Ccm2 has been reset. The first circuit's integrator2 settled 77 mV above VCM at ff_hot.
+     - high
+     - The budget script takes the strobe charge from a transient of the comparator, 3.3 to 5.4 fC
+       a side, and puts it into the common-mode table at 1.08 V, 1.32 V, sf, fs, ss_cold and
+       ff_hot with the design's own FIA sizes. Ccm2 is 400 fF and Ccm1 one 250 fF unit, and both
+       FIAs are disabled while RESET is high. cm_drift samples each common mode before the strobe.
+     - The budget script's common-mode table, whose largest equilibrium is 23.6 mV (integrator1
+       at ff_hot and 1.32 V). The cm_drift row in run ext_dc gives 12.6 mV at ss_cold and
+       51.2 mV at ff_hot, and the run at tt stops before its end (see the design notes on the
+       PSP switch model and on references applied before the supply). FIA2 with the larger load
+       keeps 33.2 dB of mid-swing gain and a 0.76 V reservoir at worst (run blk_fia_gain).
+   * - R11
+     - A longer td cannot put the comparator's kickback on a driven node, and the memory seen at
+       ff_hot must come from the bench or from inside the comparator.
+     - medium
+     - The rule on strobe timing is dropped. The comparator bench drives the comparator from the
+       second integrator's own output network and checks every latch node for reset before the
+       next strobe.
+     - The comparator bench at every corner (run comp2). Every alternation of 1 mV is decided
+       right at tt, ss_cold and ff_hot, every decide and drain node is back at the supply before
+       the next strobe, and the remaining hysteresis is below 0.06 mV. The memory was the old
+       bench's trapezoidal integration, as the design note on it records.
+   * - R12
+     - The whole-modulator run has no means of meeting its time line, and six such runs with the
+       drawn block's configuration after them pass 30 minutes of CI.
+     - medium
+     - One run of the revised netlist with the extracted integrator1 is timed, and
+       signoff/integrator1.toml runs beside signoff/modulator.toml in ``make test``.
+     - The README's run-time section. In run ext_dc one 450-cycle run took 17.6 minutes at
+       ss_cold and 17.9 at ff_hot, at 434 and 455 accepted steps a cycle. The steps gather in
+       the 10 ns after each clock edge, where the clock generator's phases follow each other.
