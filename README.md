@@ -1,6 +1,6 @@
 # Second-order FIA delta-sigma modulator for IHP SG13G2
 
-This IP is a second-order, single-bit, fully differential switched-capacitor delta-sigma modulator. It samples at 5.12 MHz and delivers a bitstream for a 20 kHz band (oversampling ratio 128) from one 1.2 V supply. Both integrators use a floating inverter amplifier (FIA), a pair of CMOS inverters whose sources hang on a cap_cmim reservoir. The reservoir is recharged to the supply while its integrator samples and floats while the integrator transfers charge, so the amplifier draws charge only while it integrates and needs no common-mode feedback. Every block is a hand-written SPICE subcircuit in sg13_lv_nmos, sg13_lv_pmos, cap_cmim and rppd devices of the kit.
+This IP is a second-order, single-bit, fully differential switched-capacitor delta-sigma modulator. It samples at 5.12 MHz and delivers a bitstream for a 20 kHz band (oversampling ratio 128) from one 1.2 V supply. Both integrators use a floating inverter amplifier (FIA), a pair of CMOS inverters whose sources hang on a cap_cmim reservoir. The reservoir is recharged to the supply while its integrator samples and floats while the integrator transfers charge, so the amplifier draws charge only while it integrates and needs no common-mode feedback. Every block is a hand-written SPICE subcircuit in sg13_lv_nmos, sg13_lv_pmos, cap_cmim and rppd devices of the kit. The first integrator is also drawn, and every bench that holds it simulates its extracted netlist.
 
 ## Block diagram
 
@@ -40,28 +40,41 @@ with a1 = 0.2, b2 = 0.5 and c2 = a1 b2 = 0.1, which gives a noise transfer funct
 | Block | File | Contents |
 |---|---|---|
 | clock_generator | ip/clock_generator.spice | Cross-coupled NOR pair with rppd and cap_cmim delay sections, sharpening inverters and phase drivers |
-| integrator1 | ip/integrator1.spice | Cs1 = 1 pF, Cint1 = 5 pF, sampling and DAC switches, reset switches, FIA1 |
-| integrator2 | ip/integrator2.spice | Cs2 = 250 fF, Cd2 = 50 fF, Cint2 = 500 fF, Ccm2 = 100 fF, switches, FIA2 |
+| integrator1 | ip/integrator1.spice, layout/integrator1.py | Cs1 = 1 pF, Cint1 = 5 pF and Ccm1 = 250 fF a side from 250 fF unit cap_cmim, sampling, DAC, common-mode and reset switches, FIA1 written out device by device, enable gated by RESET |
+| integrator2 | ip/integrator2.spice | Cs2 = 250 fF, Cd2 = 50 fF, Cint2 = 500 fF, Ccm2 = 400 fF, switches, FIA2 with its enable gated by RESET |
 | comparator | ip/comparator.spice | Strong-arm latch with a 0.5 um NMOS input pair and equal output buffers |
 | sr_latch | ip/sr_latch.spice | Cross-coupled NAND latch with output drivers |
-| vcm_divider | ip/vcm_divider.spice | Two 100 kOhm rppd strings and 2 pF of decoupling |
+| vcm_divider | ip/vcm_divider.spice | Two 25 kOhm rppd strings and 2 pF of decoupling |
 | fia | ip/fia.spice | Two inverters, four reservoir switches and the reservoir as two antiparallel cap_cmim halves |
 | tgate | ip/tgate.spice | Transmission gate |
 | modulator | ip/modulator.spice | The blocks wired together, with the reset and output buffers |
 
+Each integrator has its own common-mode capacitor Ccm on each output. It sits on the output while that integrator's FIA is enabled and is reset to VCM in the other phase, so it returns the charge that the reservoir plates and the comparator's strobe move through the outputs every cycle.
+
+## Layout
+
+layout/integrator1.py draws the first integrator with gdstk from the kit's KLayout PCells, one cell per call (layout/pcell.py), and writes build/gds/integrator1.gds. It reads ip/integrator1.spice, so the drawing follows the netlist. The 50 capacitor units of Cs1, Cint1 and Ccm1 form a common-centroid array of 7 by 12 units with a ring of dummies on VSS. The FIA1 inverters are placed A B B A, the reservoir's two antiparallel 44.7 um halves sit beside the array, and every transistor band has its own substrate and well ties. Ports are labelled on Metal2 in the top cell. The block measures 153.4 by 177.4 um (27,220 um²).
+
+![Drawn first integrator](doc/integrator1_layout.png)
+
+`make layout` builds the GDS (about 50 s the first time, while the kit's cells are drawn into build/pcells). `klayout -zz -r layout/render.py` redraws the picture. scripts/rule_check.py measures two of the kit's rules on the GDS (LU.b, and the spacing beside wide Metal1 to Metal5 and TopMetal2 lines), and `make test` runs it.
+
 ## Running it
 
-The project needs the IHP SG13G2 kit under `PDK_ROOT`, ngspice 45, Python 3 with pip, GNU make, and the `signoff` command, which judges every figure against the specification. Only a last line of SIGNOFF PASS from `signoff` is signed off. SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`.
+The project needs the IHP SG13G2 kit under `PDK_ROOT`, ngspice 45, KLayout with its Python module, Magic and Netgen, Python 3 with pip, GNU make, and the `signoff` command, which judges every figure against the specification. Only a last line of SIGNOFF PASS from `signoff` is signed off. SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`.
 
-Run the whole modulator at the typical corner, which prints its density error, settling, common-mode drift and power:
-
-    make modulator
-
-Run the tests, which install what they need, run the project's own unit tests, sign off every row of the specification at its corners, and print the open items:
+Run the tests, which install what they need, draw the first integrator, run the project's own unit tests and rule checks, and sign off both configurations side by side (signoff/modulator.toml for every row of the specification at its corners, and signoff/integrator1.toml for DRC, LVS, extraction and the gain of the drawn block), then print the open items:
 
     make test
 
-`make BENCH CORNER=NAME` runs one bench at one corner, for example `make noise CORNER=ff_hot`, and `make design` runs the design scripts under `design/`.
+| Target | What it does |
+|---|---|
+| `make modulator` | The whole modulator at the typical corner |
+| `make BENCH CORNER=NAME` | One bench at one corner, for example `make noise CORNER=ff_hot` |
+| `make layout` | The GDS of the first integrator in build/gds |
+| `make design` | The design scripts under `design/` |
+| `make dc_sweep` | The whole modulator at tt at seven DC inputs across the stable range, outside CI |
+| `make crossings` | The block benches at the crossings of the specification's ranges, outside CI, which rewrites doc/crossings.md |
 
 ## Benches
 
@@ -73,7 +86,8 @@ Run the tests, which install what they need, run the project's own unit tests, s
 | stability | benches/stability.sp | Loop gain of each FIA in its integrating network at a full and a drooped reservoir, broken on both sides at the FIA gates, and a step in the same network |
 | offset | benches/offset.sp | integrator1 under mismatch with zero input and alternating decisions for 16 cycles after RESET, read twice with opposite first decisions and once with a known input, so that gain and leakage cancel |
 | clock_generator | benches/clock_generator.sp | Phase gap, delay, overlap and power of the clock generator with its switch loads |
-| comparator | benches/comparator.sp | Decision time of the comparator and SR latch for 1 mV inputs |
+| comparator | benches/comparator.sp | The comparator and SR latch driven from the second integrator's own output network, with alternating inputs of 1 mV and falling levels down to 0.05 mV. It prints wrong decisions, decision time, the remaining hysteresis and whether every latch node is reset before the next strobe |
+| fia_gain (drawn block) | benches/integrator1_gain.sp | The extracted first integrator alone, loaded by the second integrator's sampling network written out of kit devices, with the gain taken as in fia_gain |
 
 Density is the share of ones among cycles 50 to 449, against the ideal 0.625, and its error is given in % of the full-scale range. settle_cycles is the first cycle from which every 128-cycle window lies within 2 % FS of the run's own density over cycles 194 to 449. cm_drift_mv is the largest departure of either integrator's output common mode, sampled at the end of each of its integrating phases, from its value when RESET falls. power_uw is the mean VDD current over cycles 50 to 449 times VDD.
 
