@@ -95,49 +95,63 @@ The noise figure is an estimate from .noise, because ngspice has no periodic noi
 
 ## Results
 
-Every figure below comes from `signoff run signoff/modulator.toml` of 25 December 2026 on the schematic, with estimated wire loads and junction areas. No block is drawn yet, so no figure comes from an extracted layout, and the model does not exist yet. The whole-modulator figures come from the 450-cycle transient of the complete circuit on transistors at each corner.
+The figures below come from the sign-off run of 25 December 2026 (`make test`, logs in build/signoff), unless a row names another run. Every bench that holds the first integrator simulates its extracted netlist (capacitance only), and every other block is simulated from its schematic. The noise and stability benches hold hand copies of the integrators, which carry the extracted node capacitances of the drawn first integrator as loads. signoff's own table calls a row 'met on the schematic' while any block of its deck is a schematic, and its log names the blocks that it simulated from SPICE, which never include integrator1. The model does not exist yet.
 
-| Row | Limit | tt | ss_cold | ff_hot | Status |
-|---|---|---|---|---|---|
-| density_typical (% FS) | at most 2 | 0.00 | | | met |
-| density (% FS) | at most 2 | 0.00 | 0.00 | 0.00 | met |
-| settling (cycles) | at most 50 | 0 | 0 | 0 | met |
-| cm_drift (mV) | at most 60 | 50.0 | 101.2 | 90.3 | open |
-| power (uW) | at most 40 | 25.7 | | | met |
-| fia_gain_mid (dB) | at least 30 | 36.7 | 37.3 | 34.6 | met |
-| fia_gain_edge (dB) | at least 24 | 36.4 | 37.8 | 31.4 | met |
-| noise at 85 C (uV rms, estimate from .noise) | at most 25 | 13.9 | 13.5 | 14.4 | met |
-| stability (deg) | at least 60 | 101.4 | 95.8 | 104.3 | met |
-| offset_mismatch, worst of 10 samples (% FS) | at most 2 | 0.12 | | | met |
-| sndr on the model (dB) | at least 74 | | | | not built |
-| agreement of model and transistors (% FS) | at most 1 | | | | not built |
+| Row | Limit | tt | ss_cold | ff_hot | First integrator | Status |
+|---|---|---|---|---|---|---|
+| density_typical (% FS) | at most 2 | stopped | | | extracted | open |
+| density (% FS) | at most 2 | stopped | 0.50 | 0.75 | extracted | open at tt |
+| settling (cycles) | at most 50 | stopped | 0 | 0 | extracted | open at tt |
+| cm_drift (mV) | at most 60 | stopped | 12.6 | 51.2 | extracted | open at tt |
+| power (uW) | at most 40, at tt | stopped | | | extracted | open |
+| fia_gain_mid (dB) | at least 30 | 36.5 | 33.9 | 34.6 | extracted | met |
+| fia_gain_edge (dB) | at least 24 | 36.8 | 37.8 | 33.3 | extracted | met |
+| noise at 85 C (uV rms, estimate from .noise) | at most 25 | 13.6 | 13.3 | 14.1 | copies with extracted loads | met |
+| stability (deg) | at least 60 | 100.3 | 94.6 | 103.1 | copies with extracted loads | met |
+| offset_mismatch, worst of 10 samples (% FS) | at most 2 | 0.75 | | | extracted | met |
+| sndr on the model (dB) | at least 74 | | | | | not built |
+| agreement of model and transistors (% FS) | at most 1 | | | | | not built |
 
-The bitstream holds exactly 250 ones in cycles 50 to 449 at every corner, which is the ideal density of 0.625. The common-mode row is missed at ss_cold and ff_hot. The first integrator has no restoring path of its own, so its output common mode settles up to 75 mV below VCM, and the second integrator's settles 90 mV from its release value at ff_hot. The fix needs a review of the architecture first. The bench plot below shows the run at tt.
+The whole-modulator run at tt stops at 25.6 us with 'Timestep too small'. The kit's compiled PSP103 model returns NaN inside a settled, fully on switch, and ngspice retries from the same iterate until the step vanishes (see the design note on the PSP switch model). The same run at ss_cold and ff_hot goes through all 450 cycles. At tt, a run of the DC sweep's deck at 0 FS went through and gave a density error of 0.5 % FS and 27.4 uW (run sweep0). The whole-modulator figures at ss_cold and ff_hot equal those of the earlier run ext_dc on the same netlist, which also gave 16.8 uW at ss_cold and 39.7 uW at ff_hot. The ff_hot common mode leaves RESET about 25 mV below VCM, because the bench's references start before the supply (see the design note on references applied before the supply).
 
-![Whole modulator at tt](doc/modulator_dc_tt.png)
+The drawn first integrator's own configuration, signoff/integrator1.toml, ends in SIGNOFF PASS in the same run. DRC in KLayout is clean, LVS matches 104 devices, and Magic's extraction gives 1,100 fF of wiring capacitance. Its one row, fia_gain_mid on the extracted block loaded by the second integrator's sampling network, and its planted missing via are met and caught.
 
-scripts/plot_modulator.py draws this plot from a run's waveform table (`make plot CORNER=tt` after `make modulator`).
+| Figure of the drawn first integrator | Value |
+|---|---|
+| Area | 27,220 um² (153.4 by 177.4 um), within the plan's 30,000 um² |
+| fia_gain_mid on the block alone (tt, ss_cold, ff_hot) | 36.6, 33.9, 34.5 dB |
+| Largest summing-node capacitance to VSS and supplies | 58 fF, against 5 fF estimated on the schematic |
+
+The plot below shows the whole-modulator run at ss_cold from run ext_dc.
+
+![Whole modulator at ss_cold](doc/modulator_dc_ss_cold.png)
+
+scripts/plot_modulator.py draws this plot from a run's waveform table (`make plot CORNER=ss_cold` after a sign-off run).
 
 ### Block figures
 
-These figures are printed by the same benches beside the rows.
+These figures are printed by the benches beside the rows, in `signoff sim` runs of 25 December 2026 on the same netlist (runs blk_fia_gain, blk_clock_generator and blk_comparator), because no row uses the clock and comparator benches.
 
 | Figure | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| FIA1 reservoir at the end of p2 (V) | 0.80 | 0.84 | 0.73 |
-| FIA1 power in the fia_gain bench (uW) | 14.9 | 8.6 | 21.7 |
-| FIA2 power in the fia_gain bench (uW) | 4.6 | 2.4 | 6.9 |
+| FIA1 reservoir at the end of p2 (V) | 0.81 | 0.85 | 0.74 |
+| FIA1 power in the fia_gain bench (uW) | 15.3 | 8.8 | 22.4 |
+| FIA2 gain mid-swing and at the edge (dB) | 36.0, 34.8 | 33.2, 31.5 | 35.5, 33.2 |
+| FIA2 reservoir at the end of p1 (V) | 0.83 | 0.88 | 0.76 |
+| FIA2 power in the fia_gain bench (uW) | 4.7 | 2.5 | 7.1 |
 | Clock gap tn (ns) | 4.03 | 6.02 | 3.10 |
 | Clock delay td (ns) | 0.98 | 1.49 | 0.76 |
 | Clock generator power with its estimated switch loads (uW) | 12.4 | 10.8 | 14.6 |
-| Comparator decision after the fall of p1 (ns) | 1.06 | 1.49 | 0.78 |
+| Comparator decision after the fall of p1 (ns) | 0.83 | 1.71 | 0.52 |
+| Comparator wrong decisions for alternating 1 mV | 0 | 0 | 0 |
+| Comparator hysteresis, below (mV) | 0.045 | 0.025 | 0.059 |
 
-The clock and comparator figures come from `signoff sim` runs of their benches on 25 December 2026, because no row uses those benches. At ff_hot the comparator follows the previous input for an input of 1 mV alternating in sign, which stays open in the design notes.
+doc/crossings.md gives the same benches at the twelve crossings of the specification's ranges that the sign-off corners leave out (`make crossings`). Every figure there holds its bound.
 
 ### Run time
 
-The whole-modulator transient takes about 450 accepted steps a cycle. In the sign-off run it took 23 minutes a corner on one core each, with the three corners and the other benches sharing 8 cores, against the plan's budget of 15 minutes a run. Looser solver settings were faster but stopped with 'Timestep too small' at clock edges, as the design notes describe. The sign-off run of all rows at all corners took 23.5 minutes of wall time on 8 cores, and CI as a whole the same.
+One 450-cycle run of the whole modulator with the extracted first integrator took 17.6 minutes at ss_cold and 17.9 minutes at ff_hot, at 434 and 455 accepted steps a cycle, with three such runs and other work sharing 8 cores (run ext_dc). The steps gather in the 10 ns after each clock edge, where the clock generator's phases follow one another and the switches move their charge. In a 60-cycle run at tt, 189 of 447 steps a cycle fell after the rising edge of CLK, 202 after the falling edge, and 55 in the remaining 175 ns (run steps). Gear integration and reltol 1e-4 are kept, and the cost has not been cut yet. The sign-off run of both configurations side by side took 18.1 minutes of wall time on 8 cores, because the run at tt stops early, and CI as a whole takes about a minute more.
 
 ## Open items
 
-`signoff/pending` lists every row that is not met and every part of the specification that is not built yet: the real-number model and its agreement bench, the layout of integrator1 with its configuration of kind analog, the planted faults, and the block runs at the crossings of the ranges outside CI. The design review is kept in doc/design_review.rst, and each design failure met so far has a short note with its cause and fix in doc/notes/.
+`signoff/pending` lists every row that is not met and every part of the specification that is not built yet. The whole-modulator rows at tt are open because of the kit model's stop described above, and `make dc_sweep` stops at four of its seven inputs for the same reason. The real-number model, its sndr and agreement rows, and the planted fault that moves a model figure belong to the next stage. The design review is kept in doc/design_review.rst, and each design failure met so far has a short note with its cause and fix in doc/notes/, among them the open notes on the layout's systematic offset, the extracted loads, FIA settling at ss_cold and the references applied before the supply.

@@ -18,7 +18,7 @@ The same trace of the run at -0.48 FS, which stopped at 16.8018 us, found its fi
 
 ## Runs
 
-Every run is at tt with the whole-modulator deck, Gear integration, reltol 1e-4 and steps of at most 5 ns.
+Every run is at tt unless the table says otherwise, with the whole-modulator deck, Gear integration, reltol 1e-4 and steps of at most 5 ns.
 
 | Clock generator delays | INP (V) | Result |
 |---|---|---|
@@ -34,6 +34,7 @@ Every run is at tt with the whole-modulator deck, Gear integration, reltol 1e-4 
 | rppd | 0.672 (+0.24 FS) | stopped at 71.6844 us |
 | rppd | 0.744 (+0.48 FS) | stopped at 77.7407 us |
 | rppd | 0.816 (+0.72 FS) | 450 cycles, density 0.8575 |
+| rppd, with the extracted first integrator and the 25 kOhm VCM divider | 0.675 | stopped at 25.5908 us (run ext_dc), while ss_cold and ff_hot ran 450 cycles |
 
 Replacing the rppd delays did not remove the stop, so the clock generator keeps its rppd sections. Ideal resistors in their place let one run complete, but they only move the circuit to another state, and they may not stand in the IP.
 
