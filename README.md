@@ -150,7 +150,7 @@ doc/crossings.md gives the same benches at the twelve crossings of the specifica
 
 ### Run time
 
-One 450-cycle run of the whole modulator with the extracted first integrator took 17.6 minutes at ss_cold and 17.9 minutes at ff_hot, at 434 and 455 accepted steps a cycle, with three such runs and other work sharing 8 cores (run ext_dc). The steps gather in the 10 ns after each clock edge, where the clock generator's phases follow one another and the switches move their charge. In a 60-cycle run at tt, 189 of 447 steps a cycle fell after the rising edge of CLK, 202 after the falling edge, and 55 in the remaining 175 ns (run steps). Gear integration and reltol 1e-4 are kept, and the cost has not been cut yet. The sign-off run of both configurations side by side took 18.1 minutes of wall time on 8 cores, because the run at tt stops early, and CI as a whole takes about a minute more.
+One 450-cycle run of the whole modulator with the extracted first integrator took 17.6 minutes at ss_cold and 17.9 minutes at ff_hot, at 434 and 455 accepted steps a cycle, with three such runs and other work sharing 8 cores (run ext_dc). The steps gather in the 10 ns after each clock edge, where the clock generator's phases follow one another and the switches move their charge. In a 60-cycle run at tt, 189 of 447 steps a cycle fell after the rising edge of CLK, 202 after the falling edge, and 55 in the remaining 175 ns (run steps). Gear integration and reltol 1e-4 are kept, and the cost has not been cut yet. The sign-off run of both configurations side by side took 18.1 minutes of wall time on 8 cores, because the run at tt stops early. CI on a clean clone took 19.6 minutes on the same machine (25 December 2026).
 
 ## Open items
 
