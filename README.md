@@ -84,7 +84,7 @@ Run the tests, which install what they need, draw the first integrator, run the 
 | fia_gain | benches/fia_gain.sp | integrator1 loaded by integrator2, its output walked to 0 and to +0.3 V and -0.3 V by charge packets. The gain is the output step over the virtual-ground step |
 | noise | benches/noise.sp | .noise of the sampling network on p1 and of the p2 network with FIA1 at mid-droop, folded and divided by the oversampling ratio |
 | stability | benches/stability.sp | Loop gain of each FIA in its integrating network at a full and a drooped reservoir, broken on both sides at the FIA gates, and a step in the same network |
-| offset | benches/offset.sp | integrator1 under mismatch with zero input and alternating decisions for 16 cycles after RESET, read twice with opposite first decisions and once with a known input, so that gain and leakage cancel |
+| offset | benches/offset.sp | integrator1 under mismatch with zero input and alternating decisions for 16 cycles after RESET, read twice with opposite first decisions and once with a known input, so that gain and leakage cancel. integrator2 is loaded by the comparator and SR latch |
 | clock_generator | benches/clock_generator.sp | Phase gap, delay, overlap and power of the clock generator with its switch loads |
 | comparator | benches/comparator.sp | The comparator and SR latch driven from the second integrator's own output network, with alternating inputs of 1 mV and falling levels down to 0.05 mV. It prints wrong decisions, decision time, the remaining hysteresis and whether every latch node is reset before the next strobe |
 | fia_gain (drawn block) | benches/integrator1_gain.sp | The extracted first integrator alone, loaded by the second integrator's sampling network written out of kit devices, with the gain taken as in fia_gain |
