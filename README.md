@@ -146,6 +146,20 @@ These figures are printed by the benches beside the rows, in `signoff sim` runs 
 | Comparator wrong decisions for alternating 1 mV | 0 | 0 | 0 |
 | Comparator hysteresis, below (mV) | 0.045 | 0.025 | 0.059 |
 
+### DC transfer
+
+`make dc_sweep` runs the whole modulator at tt at seven DC inputs across the range in which the second integrator stays within its swing (run of 25 December 2026, 19 minutes on 7 cores). Two inputs stop with the kit model's NaN described above.
+
+| Input (FS) | Ideal density | Density | Error (% FS) |
+|---|---|---|---|
+| -0.72 | 0.140 | stopped at 46.7 us | |
+| -0.48 | 0.260 | stopped at 59.8 us | |
+| -0.24 | 0.380 | 0.3875 | 0.75 |
+| 0 | 0.500 | 0.5050 | 0.50 |
+| +0.24 | 0.620 | 0.6250 | 0.50 |
+| +0.48 | 0.740 | 0.7450 | 0.50 |
+| +0.72 | 0.860 | 0.8650 | 0.50 |
+
 doc/crossings.md gives the same benches at the twelve crossings of the specification's ranges that the sign-off corners leave out (`make crossings`). Every figure there holds its bound.
 
 ### Run time
@@ -154,4 +168,4 @@ One 450-cycle run of the whole modulator with the extracted first integrator too
 
 ## Open items
 
-`signoff/pending` lists every row that is not met and every part of the specification that is not built yet. The whole-modulator rows at tt are open because of the kit model's stop described above, and `make dc_sweep` stops at four of its seven inputs for the same reason. The real-number model, its sndr and agreement rows, and the planted fault that moves a model figure belong to the next stage. The design review is kept in doc/design_review.rst, and each design failure met so far has a short note with its cause and fix in doc/notes/, among them the open notes on the layout's systematic offset, the extracted loads, FIA settling at ss_cold and the references applied before the supply.
+`signoff/pending` lists every row that is not met and every part of the specification that is not built yet. The whole-modulator rows at tt are open because of the kit model's stop described above, and `make dc_sweep` stops at two of its seven inputs for the same reason. The real-number model, its sndr and agreement rows, and the planted fault that moves a model figure belong to the next stage. The design review is kept in doc/design_review.rst, and each design failure met so far has a short note with its cause and fix in doc/notes/, among them the open notes on the layout's systematic offset, the extracted loads, FIA settling at ss_cold and the references applied before the supply.
