@@ -33,8 +33,7 @@ design: setup
 	$(PYTHON) design/budget.py
 
 # Draw the first integrator's layout into build/gds
-layout:
-	$(PYTHON) -m pip install --quiet --disable-pip-version-check gdstk
+layout: setup
 	$(PYTHON) layout/integrator1.py
 
 # Test the project's own code, check the drawn block's own rules, sign off both configurations side by side, then list what is open

@@ -651,6 +651,15 @@ def print_design(stage, fia):
         progress(SCRIPT, f"  {side} plate: wire load {load['wire'] * 1e15:.1f} fF, switch junctions {switches}")
 
 
+def write_fia_csv(results, path):
+    """Write one FIA's figures at each corner"""
+    rows = {"corner": list(results)}
+    for name in ("start", "end", "middle", "gm_id_start", "gm_id_end", "gain_start_db", "gain_db",
+                 "settle_count", "charge", "power"):
+        rows[name] = [results[corner][name] for corner in results]
+    simulator.write_csv(path, rows)
+
+
 def common_mode_verdict(rows):
     """Cases and integrators whose equilibrium lies more than the plan's target from VCM"""
     outside = []
@@ -684,11 +693,7 @@ def main():
         progress(SCRIPT, f"  best gain at tt of any size {best_gain:.1f} dB; the least gate load that "
                          f"reaches {GAIN_TARGET_DB:g} dB at tt is kept, or else the most gain")
         print_fia(stage, fia, results, "hand sizing")
-        rows = {"corner": list(results)}
-        for name in ("start", "end", "middle", "gm_id_start", "gm_id_end", "gain_start_db", "gain_db",
-                     "settle_count", "charge", "power"):
-            rows[name] = [results[corner][name] for corner in results]
-        simulator.write_csv(BUILD / f"budget_fia{stage}.csv", rows)
+        write_fia_csv(results, BUILD / f"budget_fia{stage}.csv")
 
     # Thermal noise
     progress(SCRIPT, "in-band error budget at -6 dBFS, 85 C, with the hand-sized FIAs")
@@ -734,11 +739,7 @@ def main():
         print_design(stage, fia)
         results = evaluate(stage, fia, a1)
         print_fia(stage, fia, results, "design, hand droop model")
-        rows = {"corner": list(results)}
-        for name in ("start", "end", "middle", "gm_id_start", "gm_id_end", "gain_start_db", "gain_db",
-                     "settle_count", "charge", "power"):
-            rows[name] = [results[corner][name] for corner in results]
-        simulator.write_csv(BUILD / f"budget_design_fia{stage}.csv", rows)
+        write_fia_csv(results, BUILD / f"budget_design_fia{stage}.csv")
 
     # Power
     progress(SCRIPT, "power of the reservoirs at every corner with the design sizes (hand droop model, "

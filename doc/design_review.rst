@@ -90,7 +90,8 @@ runs of revision B that each row names, with the first integrator extracted from
      - integrator1 does not fit its first area budget.
      - low
      - The area budget is 30,000 um² for integrator1 and 45,000 um² for the modulator.
-     - The area row of the drawn first integrator's own configuration, 27,220 um².
+     - The area row of the drawn first integrator's own configuration, 27,220 um² on the drawn
+       layout in the sign-off run of 25 December 2026 after revision B.
    * - R10
      - Ccm2 of 200 fF still leaves integrator2 off at ff_hot, because the comparator's input
        devices take gate charge at every strobe while Ccm2 is on the output and give it back after

@@ -13,18 +13,8 @@ sys.path.insert(0, os.path.join(ROOT, "benches"))
 import dc_sweep  # noqa: E402
 from measure.waveforms import MeasurementError  # noqa: E402
 
-VDD = 1.2
-
-
-def first_order_bits(share, cycles=450):
-    """Bitstream of a first-order accumulator, periodic for a rational share."""
-    accumulator, bits = 0.0, []
-    for _ in range(cycles):
-        accumulator += share
-        bit = int(accumulator >= 1.0 - 1e-12)
-        accumulator -= bit
-        bits.append(bit)
-    return np.array(bits)
+sys.path.insert(0, os.path.join(ROOT, "tests"))
+from synthetic import VDD, clocked_bits, first_order_bits  # noqa: E402
 
 
 def write_design(folder, largest, peaks, a1=0.2, b2=0.5):
@@ -45,14 +35,7 @@ def write_run(folder, bits, points=40):
     """Waveform table of one run in the folder layout of signoff sim, BIT held from each falling edge."""
     table = os.path.join(folder, "spec", "dc_sweep", "tt_input_0.5")
     os.makedirs(table)
-    period = 1e-6
-    cycles = len(bits) + 2
-    time = np.linspace(0, cycles * period, cycles * points + 1)
-    phase = (time / period) % 1.0
-    clock = np.where((phase < 0.5) & (time > 0.1 * period), VDD, 0.0)
-    cycle_index = np.floor(time / period - 0.45).astype(int)
-    levels = np.concatenate([[0], bits, [bits[-1]]])
-    bit = VDD * levels[np.clip(cycle_index + 1, 0, len(levels) - 1)]
+    time, clock, bit = clocked_bits(bits, points)
     with open(os.path.join(table, "dc_sweep.txt"), "w") as handle:
         handle.write("time v(vdd) v(clk) v(bit)\n")
         for row in zip(time, np.full_like(time, VDD), clock, bit):

@@ -18,38 +18,19 @@ from measure.waveforms import MeasurementError, read_table
 sys.path.insert(0, os.path.join(ROOT, "benches"))
 import modulator_dc_post  # noqa: E402
 
-VDD = 1.2
-
-
-def first_order_bits(share, cycles=450):
-    """Bitstream of a first-order accumulator, periodic for a rational share."""
-    accumulator, bits = 0.0, []
-    for _ in range(cycles):
-        accumulator += share
-        bit = int(accumulator >= 1.0 - 1e-12)
-        accumulator -= bit
-        bits.append(bit)
-    return np.array(bits)
+sys.path.insert(0, os.path.join(ROOT, "tests"))
+from synthetic import PERIOD, VDD, clocked_bits, first_order_bits  # noqa: E402
 
 
 def write_run(path, bits, drift1_mv=0.0, drift2_mv=0.0, points=40):
     """Write a synthetic modulator_dc table in which BIT holds each decision from the falling edge on."""
-    period = 1e-6
-    cycles = len(bits) + 2
-    time = np.linspace(0, cycles * period, cycles * points + 1)
-    phase = (time / period) % 1.0
-    clock = np.where((phase < 0.5) & (time > 0.1 * period), VDD, 0.0)
-
-    # BIT of cycle k settles ahead of the falling edge in cycle k and holds to the next one
-    cycle_index = np.floor(time / period - 0.45).astype(int)
-    levels = np.concatenate([[0], bits, [bits[-1]]])
-    bit = VDD * levels[np.clip(cycle_index + 1, 0, len(levels) - 1)]
+    time, clock, bit = clocked_bits(bits, points)
 
     # RESET falls at the start of cycle 2
-    reset = np.where(time < 2 * period - 0.2 * period, VDD, 0.0)
+    reset = np.where(time < 1.8 * PERIOD, VDD, 0.0)
 
     # Ramp each common mode after the release by its drift
-    ramp = np.clip((time - 2 * period) / (100 * period), 0, 1)
+    ramp = np.clip((time - 2 * PERIOD) / (100 * PERIOD), 0, 1)
     y1 = 0.6 + 1e-3 * drift1_mv * ramp
     y2 = 0.6 + 1e-3 * drift2_mv * ramp
     with open(path, "w") as handle:

@@ -53,11 +53,11 @@ Each integrator has its own common-mode capacitor Ccm on each output. It sits on
 
 ## Layout
 
-layout/integrator1.py draws the first integrator with gdstk from the kit's KLayout PCells, one cell per call (layout/pcell.py), and writes build/gds/integrator1.gds. It reads ip/integrator1.spice, so the drawing follows the netlist. The 50 capacitor units of Cs1, Cint1 and Ccm1 form a common-centroid array of 7 by 12 units with a ring of dummies on VSS. The FIA1 inverters are placed A B B A, the reservoir's two antiparallel 44.7 um halves sit beside the array, and every transistor band has its own substrate and well ties. Ports are labelled on Metal2 in the top cell. The block measures 153.4 by 177.4 um (27,220 um²).
+layout/integrator1.py draws the first integrator with gdstk from the kit's KLayout PCells, one cell per call (layout/pcell.py), and writes build/gds/integrator1.gds. It reads ip/integrator1.spice, so the drawing follows the netlist. The 50 capacitor units of Cs1, Cint1 and Ccm1 form a common-centroid array of 7 by 12 units with a ring of dummies on VSS. The FIA1 inverters are placed A B B A, the reservoir's two antiparallel 44.7 um halves sit beside the array, and every transistor band has its own substrate and well ties. Ports are labelled on Metal2 in the top cell. The block measures 153.4 by 177.4 um (27,220 um², drawn layout, sign-off run of 25 December 2026).
 
 ![Drawn first integrator](doc/integrator1_layout.png)
 
-`make layout` builds the GDS (about 50 s the first time, while the kit's cells are drawn into build/pcells). `klayout -zz -r layout/render.py` redraws the picture. scripts/rule_check.py measures two of the kit's rules on the GDS (LU.b, and the spacing beside wide Metal1 to Metal5 and TopMetal2 lines), and `make test` runs it.
+`make layout` builds the GDS (45 s in a clean tree on 25 December 2026, most of it drawing the kit's cells into build/pcells). `klayout -zz -r layout/render.py` redraws the picture. scripts/rule_check.py measures two of the kit's rules on the GDS (LU.b, and the spacing beside wide Metal1 to Metal5 and TopMetal2 lines), and `make test` runs it.
 
 ## Running it
 
@@ -130,7 +130,7 @@ scripts/plot_modulator.py draws this plot from a run's waveform table (`make plo
 
 ### Block figures
 
-These figures are printed by the benches beside the rows, in `signoff sim` runs of 25 December 2026 on the same netlist (runs blk_fia_gain, blk_clock_generator and blk_comparator), because no row uses the clock and comparator benches.
+These figures are printed by the benches beside the rows, in `signoff sim` runs of 25 December 2026 on the same netlist (runs blk_fia_gain, blk_clock_generator and blk_comparator), because no row uses the clock and comparator benches. The FIA figures hold the extracted first integrator and the schematic integrator2, and the clock and comparator figures come from schematics.
 
 | Figure | tt | ss_cold | ff_hot |
 |---|---|---|---|
@@ -148,7 +148,7 @@ These figures are printed by the benches beside the rows, in `signoff sim` runs 
 
 ### DC transfer
 
-`make dc_sweep` runs the whole modulator at tt at seven DC inputs across the range in which the second integrator stays within its swing (run of 25 December 2026, 19 minutes on 7 cores). Two inputs stop with the kit model's NaN described above.
+`make dc_sweep` runs the whole modulator at tt at seven DC inputs across the range in which the second integrator stays within its swing (run of 25 December 2026, 19 minutes on 7 cores, extracted first integrator). Two inputs stop with the kit model's NaN described above.
 
 | Input (FS) | Ideal density | Density | Error (% FS) |
 |---|---|---|---|
@@ -164,7 +164,7 @@ doc/crossings.md gives the same benches at the twelve crossings of the specifica
 
 ### Run time
 
-One 450-cycle run of the whole modulator with the extracted first integrator took 17.6 minutes at ss_cold and 17.9 minutes at ff_hot, at 434 and 455 accepted steps a cycle, with three such runs and other work sharing 8 cores (run ext_dc). The steps gather in the 10 ns after each clock edge, where the clock generator's phases follow one another and the switches move their charge. In a 60-cycle run at tt, 189 of 447 steps a cycle fell after the rising edge of CLK, 202 after the falling edge, and 55 in the remaining 175 ns (run steps). Gear integration and reltol 1e-4 are kept, and the cost has not been cut yet. The sign-off run of both configurations side by side took 18.1 minutes of wall time on 8 cores, because the run at tt stops early. CI on a clean clone took 19.6 minutes on the same machine (25 December 2026).
+One 450-cycle run of the whole modulator with the extracted first integrator took 17.6 minutes at ss_cold and 17.9 minutes at ff_hot, at 434 and 455 accepted steps a cycle, with three such runs and other work sharing 8 cores (run ext_dc). The steps gather in the 10 ns after each clock edge, where the clock generator's phases follow one another and the switches move their charge. In a 60-cycle run at tt with the extracted first integrator, 189 of 447 steps a cycle fell after the rising edge of CLK, 202 after the falling edge, and 55 in the remaining 175 ns (run steps). Gear integration and reltol 1e-4 are kept, and the cost has not been cut yet. The sign-off run of both configurations side by side took 18.1 minutes of wall time on 8 cores, because the run at tt stops early. CI on a clean clone took 19.6 minutes on the same machine (25 December 2026).
 
 ## Open items
 

@@ -6,6 +6,7 @@ Each note records one design failure met while the modulator was built, with its
 |---|---|
 | bench-dc-path.md | fixed |
 | budget-common-mode-sizes.md | fixed |
+| budget-fia2-settling.md | fixed |
 | clock-delay-too-long.md | fixed |
 | comparator-latch-load.md | fixed |
 | comparator-memory-ff-hot.md | fixed |

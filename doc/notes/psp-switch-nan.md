@@ -36,6 +36,7 @@ Every run is at tt unless the table says otherwise, with the whole-modulator dec
 | rppd | 0.816 (+0.72 FS) | 450 cycles, density 0.8575 |
 | rppd, with the extracted first integrator and the 25 kOhm VCM divider | 0.675 | stopped at 25.5908 us (run ext_dc), while ss_cold and ff_hot ran 450 cycles |
 | rppd, present netlist, `make dc_sweep` | -0.72, -0.48 FS | stopped at 46.7 and 59.8 us, while -0.24, 0, +0.24, +0.48 and +0.72 FS ran 450 cycles within 0.75 % FS of the ideal density |
+| rppd, offset bench with the comparator as integrator2's load, schematic integrator1 | 0.6 | mismatch sample 6 of 10 stopped at 7.23 us (run offset1), and all ten ran once the first integrator was extracted |
 
 Replacing the rppd delays did not remove the stop, so the clock generator keeps its rppd sections. Ideal resistors in their place let one run complete, but they only move the circuit to another state, and they may not stand in the IP.
 
