@@ -56,7 +56,7 @@ test: setup layout
 # Plot the last whole-modulator run at one corner
 plot:
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check matplotlib
-	$(PYTHON) scripts/plot_modulator.py build/signoff/modulator.sim.modulator_dc/spec/modulator_dc/$(CORNER) "modulator_dc at $(CORNER), schematic" doc/modulator_dc_$(CORNER).png
+	$(PYTHON) scripts/plot_modulator.py build/signoff/modulator.sim.modulator_dc/spec/modulator_dc/$(CORNER) "modulator_dc at $(CORNER), extracted integrator1" doc/modulator_dc_$(CORNER).png
 
 # Run the block benches at the crossings of the specification's ranges, outside CI
 crossings: setup
