@@ -15,12 +15,9 @@ RREFN REFNSRC VREFN 50
 CBOARDP VREFP 0 10n
 CBOARDN VREFN 0 10n
 
-* VCM divider, written out with the sizes of the project's divider
-* Use two 100 kOhm rppd strings and 2 pF of decoupling, as in the modulator
-XRTOP VREFP VCM VSS rppd w=0.5u l=196u b=0
-XRBOTTOM VCM VREFN VSS rppd w=0.5u l=196u b=0
-XCDEC VCM VSS cap_cmim w=36.5u l=36.5u
-XWVCM VCM VSS cparasitic c=20f
+* VCM divider of the modulator
+.include ../ip/vcm_divider.spice
+XVCM VREFP VREFN VCM VSS vcm_divider
 
 * Bench stand-in for the clock generator, 0.5 ns edges through 200 Ohm
 .param period=195.3125n
