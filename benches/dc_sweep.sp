@@ -5,6 +5,10 @@ Modulator at one DC input from empty reservoirs
 * Input in FS, set by the sweep script
 .param input=0.25
 
+* Solver breakpoints at the phase edges
+* Keep every step short where the phases switch, because a longer step across the comparator's decision diverged in Newton and ngspice retried from the diverged iterate
+.include solver_steps.spice
+
 * Supply ramp
 VDD vdd 0 PWL(0 0 50n {vdd})
 

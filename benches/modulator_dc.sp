@@ -2,6 +2,10 @@ Modulator at +FS/4 DC from empty reservoirs
 .include ../ip/modulator.spice
 .param period=195.3125n start=100n cycles=452
 
+* Solver breakpoints at the phase edges
+* Keep every step short where the phases switch, because a longer step across the comparator's decision diverged in Newton and ngspice retried from the diverged iterate
+.include solver_steps.spice
+
 * Supply ramp
 VDD vdd 0 PWL(0 0 50n {vdd})
 

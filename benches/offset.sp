@@ -1,6 +1,10 @@
 First integrator offset under mismatch
 .param period=195.3125n start=100n step=0.05
 
+* Solver breakpoints at the phase edges
+* Keep every step short where the phases switch, because a longer step across the comparator's decision diverged in Newton and ngspice retried from the diverged iterate
+.include solver_steps.spice
+
 * Supply ramp
 VDD vdd 0 PWL(0 0 50n {vdd})
 

@@ -24,9 +24,10 @@ Each note records one design failure met while the modulator was built, with its
 | meas-output-read-as-figure.md | fixed |
 | noise-referral.md | fixed |
 | operating-point-at-full-supply.md | fixed |
-| psp-switch-nan.md | open |
+| phase-edge-newton.md | fixed |
+| psp-switch-nan.md | superseded by phase-edge-newton.md |
 | reference-before-supply.md | open |
-| reference-timestep.md | worked round by solver settings at +FS/4 only, and no longer at tt |
+| reference-timestep.md | fixed by the solver breakpoints of phase-edge-newton.md |
 | reset-switch-size.md | fixed |
 | stability-step-overshoot.md | fixed |
 | trapezoidal-comparator.md | fixed |

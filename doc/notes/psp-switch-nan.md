@@ -1,4 +1,6 @@
-# PSP switch model returns NaN in the whole-modulator run
+# PSP switch model returns NaN in the whole-modulator run (superseded)
+
+This note records an earlier reading of the stop. Its cause was wrong. The NaN comes from an iterate that had already diverged, and the design note on Newton at the phase edges gives the cause and the fix.
 
 The whole-modulator transient stops with 'Timestep too small ... trouble with node "vrefp"' at many DC inputs, although it completes at +FS/4 (INP 0.675 V, INN 0.525 V). The stop is repeatable. With INP at 0.6751 V at tt, four runs of the same deck stopped at exactly 29.3016 us, so the stop is a property of the circuit state and not of the machine.
 
@@ -42,4 +44,4 @@ Replacing the rppd delays did not remove the stop, so the clock generator keeps 
 
 ## Status
 
-Open. The fault lies in the kit's compiled PSP103 model together with ngspice's retry from the failed iterate, and no circuit or bench change has been shown to avoid it. `make dc_sweep` runs the modulator at seven DC inputs across the stable range and reports each stop.
+Superseded. The terminal voltages that ngspice handed the model at the first NaN were near -4e8 V on the channel and 4e9 V on the gate, because Newton's iteration across a long step at the comparator's strobe had diverged. The model is not at fault at any bias that the circuit reaches. The whole-modulator benches now place solver breakpoints at the edges of p1, and every input and corner runs through (design note on Newton at the phase edges).
