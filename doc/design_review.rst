@@ -83,9 +83,11 @@ runs of revision B that each row names, with the first integrator extracted from
      - medium
      - One cycle is timed as soon as two blocks exist and recorded as steps per cycle. The phase
        delays are RC sections, and both circuit faults aim at block benches.
-     - The CI wall time and the steps per cycle recorded in the README. The run takes about
-       450 accepted steps a cycle and 23 minutes a corner in the sign-off run, half again the
-       budget, because looser solver settings stop at clock edges.
+     - The CI wall time and the steps per cycle recorded in the README. With the solver
+       breakpoints at the edges of p1, which keep Newton from diverging across the comparator's
+       strobe and reset, the run takes 620 to 655 accepted steps a cycle and about 30 minutes
+       with ten runs sharing 8 cores (runs mdc and dc_sweep). The cost has not been cut, and
+       signoff/pending records it.
    * - R9
      - integrator1 does not fit its first area budget.
      - low
@@ -102,10 +104,10 @@ runs of revision B that each row names, with the first integrator extracted from
        ff_hot with the design's own FIA sizes. Ccm2 is 400 fF and Ccm1 one 250 fF unit, and both
        FIAs are disabled while RESET is high. cm_drift samples each common mode before the strobe.
      - The budget script's common-mode table, whose largest equilibrium is 23.6 mV (integrator1
-       at ff_hot and 1.32 V). The cm_drift row in run ext_dc gives 12.6 mV at ss_cold and
-       51.2 mV at ff_hot, and the run at tt stops before its end (see the design notes on the
-       PSP switch model and on references applied before the supply). FIA2 with the larger load
-       keeps 33.2 dB of mid-swing gain and a 0.76 V reservoir at worst (run blk_fia_gain).
+       at ff_hot and 1.32 V). The cm_drift row in run mdc gives 26.6 mV at tt, 12.6 mV at
+       ss_cold and 51.0 mV at ff_hot, where the references applied before the supply take about
+       25 mV (see the design note on them). FIA2 with the larger load keeps 33.2 dB of mid-swing
+       gain and a 0.76 V reservoir at worst (run blk_fia_gain).
    * - R11
      - A longer td cannot put the comparator's kickback on a driven node, and the memory seen at
        ff_hot must come from the bench or from inside the comparator.
@@ -126,3 +128,5 @@ runs of revision B that each row names, with the first integrator extracted from
      - The README's run-time section. In run ext_dc one 450-cycle run took 17.6 minutes at
        ss_cold and 17.9 at ff_hot, at 434 and 455 accepted steps a cycle. The steps gather in
        the 10 ns after each clock edge, where the clock generator's phases follow each other.
+       The solver breakpoints that let the run complete at every input raise it to 620 to 655
+       steps a cycle (run mdc). The cost is not cut yet.

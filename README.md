@@ -95,24 +95,24 @@ The noise figure is an estimate from .noise, because ngspice has no periodic noi
 
 ## Results
 
-The figures below come from the sign-off run of 25 December 2026 (`make test`, logs in build/signoff), unless a row names another run. Every bench that holds the first integrator simulates its extracted netlist (capacitance only), and every other block is simulated from its schematic. The noise and stability benches hold hand copies of the integrators, which carry the extracted node capacitances of the drawn first integrator as loads. signoff's own table calls a row 'met on the schematic' while any block of its deck is a schematic, and its log names the blocks that it simulated from SPICE, which never include integrator1. The model does not exist yet.
+The figures below come from the sign-off run of 25 December 2026 (`make test`, logs in build/signoff), unless a row names another run. The whole-modulator rows come from run mdc of the same day, which ran modulator_dc at the three corners with the solver breakpoints described below, and the offset row from run offset of the same day, on the same benches. Every bench that holds the first integrator simulates its extracted netlist (capacitance only), and every other block is simulated from its schematic. The noise and stability benches hold hand copies of the integrators, which carry the extracted node capacitances of the drawn first integrator as loads. signoff's own table calls a row 'met on the schematic' while any block of its deck is a schematic, and its log names the blocks that it simulated from SPICE, which never include integrator1. The model does not exist yet.
 
-| Row | Limit | tt | ss_cold | ff_hot | First integrator | Status |
-|---|---|---|---|---|---|---|
-| density_typical (% FS) | at most 2 | stopped | | | extracted | open |
-| density (% FS) | at most 2 | stopped | 0.50 | 0.75 | extracted | open at tt |
-| settling (cycles) | at most 50 | stopped | 0 | 0 | extracted | open at tt |
-| cm_drift (mV) | at most 60 | stopped | 12.6 | 51.2 | extracted | open at tt |
-| power (uW) | at most 40, at tt | stopped | | | extracted | open |
-| fia_gain_mid (dB) | at least 30 | 36.5 | 33.9 | 34.6 | extracted | met |
-| fia_gain_edge (dB) | at least 24 | 36.8 | 37.8 | 33.3 | extracted | met |
-| noise at 85 C (uV rms, estimate from .noise) | at most 25 | 13.6 | 13.3 | 14.1 | copies with extracted loads | met |
-| stability (deg) | at least 60 | 100.3 | 94.6 | 103.1 | copies with extracted loads | met |
-| offset_mismatch, worst of 10 samples (% FS) | at most 2 | 0.75 | | | extracted | met |
-| sndr on the model (dB) | at least 74 | | | | | not built |
-| agreement of model and transistors (% FS) | at most 1 | | | | | not built |
+| Row | Limit | tt | ss_cold | ff_hot | First integrator | Run | Status |
+|---|---|---|---|---|---|---|---|
+| density_typical (% FS) | at most 2 | 0.75 | | | extracted | mdc | met |
+| density (% FS) | at most 2 | 0.75 | 0.50 | 0.75 | extracted | mdc | met |
+| settling (cycles) | at most 50 | 0 | 0 | 0 | extracted | mdc | met |
+| cm_drift (mV) | at most 60 | 26.6 | 12.6 | 51.0 | extracted | mdc | met |
+| power (uW) | at most 40, at tt | 27.4 | | | extracted | mdc | met |
+| fia_gain_mid (dB) | at least 30 | 36.5 | 33.9 | 34.6 | extracted | sign-off | met |
+| fia_gain_edge (dB) | at least 24 | 36.8 | 37.8 | 33.3 | extracted | sign-off | met |
+| noise at 85 C (uV rms, estimate from .noise) | at most 25 | 13.6 | 13.3 | 14.1 | copies with extracted loads | sign-off | met |
+| stability (deg) | at least 60 | 100.3 | 94.6 | 103.1 | copies with extracted loads | sign-off | met |
+| offset_mismatch, worst of 10 samples (% FS) | at most 2 | 0.75 | | | extracted | offset | met |
+| sndr on the model (dB) | at least 74 | | | | | | not built |
+| agreement of model and transistors (% FS) | at most 1 | | | | | | not built |
 
-The whole-modulator run at tt stops at 25.6 us with 'Timestep too small'. The kit's compiled PSP103 model returns NaN inside a settled, fully on switch, and ngspice retries from the same iterate until the step vanishes (see the design note on the PSP switch model). The same run at ss_cold and ff_hot goes through all 450 cycles. At tt, a run of the DC sweep's deck at 0 FS went through and gave a density error of 0.5 % FS and 27.4 uW (run sweep0). The whole-modulator figures at ss_cold and ff_hot equal those of the earlier run ext_dc on the same netlist, which also gave 16.8 uW at ss_cold and 39.7 uW at ff_hot. The ff_hot common mode leaves RESET about 25 mV below VCM, because the bench's references start before the supply (see the design note on references applied before the supply).
+The whole-modulator run goes through all 450 cycles at every corner and at every DC input tried. Earlier it stopped at tt with 'Timestep too small', because Newton's iteration across a long step at the comparator's strobe diverged, the kit's PSP103 model returned NaN at the diverged iterate, and ngspice retried from that iterate. Each whole-modulator bench now includes benches/solver_steps.spice, a zero-volt source whose corners every 0.2 ns around both edges of p1 keep every step there short. It changes no edge, source or tolerance (see the design note on Newton at the phase edges). The ff_hot common mode leaves RESET about 25 mV below VCM, because the bench's references start before the supply (see the design note on references applied before the supply). At ss_cold and ff_hot, run mdc gave 16.8 uW and 39.8 uW.
 
 The drawn first integrator's own configuration, signoff/integrator1.toml, ends in SIGNOFF PASS in the same run. DRC in KLayout is clean, LVS matches 104 devices, and Magic's extraction gives 1,100 fF of wiring capacitance. Its one row, fia_gain_mid on the extracted block loaded by the second integrator's sampling network, and its planted missing via are met and caught.
 
@@ -148,24 +148,24 @@ These figures are printed by the benches beside the rows, in `signoff sim` runs 
 
 ### DC transfer
 
-`make dc_sweep` runs the whole modulator at tt at seven DC inputs across the range in which the second integrator stays within its swing (run of 25 December 2026, 19 minutes on 7 cores, extracted first integrator). Two inputs stop with the kit model's NaN described above.
+`make dc_sweep` runs the whole modulator at tt at seven DC inputs across the range in which the second integrator stays within its swing (run dc_sweep of 25 December 2026, about 30 minutes with its seven runs and three others sharing 8 cores, extracted first integrator). Every input runs through all 450 cycles and lies within 0.75 % FS of the ideal density. Every error has the same sign, as the first integrator's systematic offset would give.
 
 | Input (FS) | Ideal density | Density | Error (% FS) |
 |---|---|---|---|
-| -0.72 | 0.140 | stopped at 46.7 us | |
-| -0.48 | 0.260 | stopped at 59.8 us | |
+| -0.72 | 0.140 | 0.1475 | 0.75 |
+| -0.48 | 0.260 | 0.2675 | 0.75 |
 | -0.24 | 0.380 | 0.3875 | 0.75 |
 | 0 | 0.500 | 0.5050 | 0.50 |
-| +0.24 | 0.620 | 0.6250 | 0.50 |
+| +0.24 | 0.620 | 0.6275 | 0.75 |
 | +0.48 | 0.740 | 0.7450 | 0.50 |
-| +0.72 | 0.860 | 0.8650 | 0.50 |
+| +0.72 | 0.860 | 0.8675 | 0.75 |
 
 doc/crossings.md gives the same benches at the twelve crossings of the specification's ranges that the sign-off corners leave out (`make crossings`). Every figure there holds its bound.
 
 ### Run time
 
-One 450-cycle run of the whole modulator with the extracted first integrator took 17.6 minutes at ss_cold and 17.9 minutes at ff_hot, at 434 and 455 accepted steps a cycle, with three such runs and other work sharing 8 cores (run ext_dc). The steps gather in the 10 ns after each clock edge, where the clock generator's phases follow one another and the switches move their charge. In a 60-cycle run at tt with the extracted first integrator, 189 of 447 steps a cycle fell after the rising edge of CLK, 202 after the falling edge, and 55 in the remaining 175 ns (run steps). Gear integration and reltol 1e-4 are kept, and the cost has not been cut yet. The sign-off run of both configurations side by side took 18.1 minutes of wall time on 8 cores, because the run at tt stops early. CI on a clean clone took 19.6 minutes on the same machine (25 December 2026).
+One 450-cycle run of the whole modulator with the extracted first integrator and the solver breakpoints takes 620 to 655 accepted steps a cycle (runs mdc and dc_sweep), against 434 to 455 without the breakpoints (run ext_dc). With ten such runs sharing 8 cores, each took about 30 minutes. The steps gather in the 10 ns after each clock edge, where the clock generator's phases follow one another and the switches move their charge. In a 60-cycle run at tt without the breakpoints, 189 of 447 steps a cycle fell after the rising edge of CLK, 202 after the falling edge, and 55 in the remaining 175 ns (run steps). Gear integration and reltol 1e-4 are kept, and the cost has not been cut yet, which signoff/pending records.
 
 ## Open items
 
-`signoff/pending` lists every row that is not met and every part of the specification that is not built yet. The whole-modulator rows at tt are open because of the kit model's stop described above, and `make dc_sweep` stops at two of its seven inputs for the same reason. The real-number model, its sndr and agreement rows, and the planted fault that moves a model figure belong to the next stage. The design review is kept in doc/design_review.rst, and each design failure met so far has a short note with its cause and fix in doc/notes/, among them the open notes on the layout's systematic offset, the extracted loads, FIA settling at ss_cold and the references applied before the supply.
+`signoff/pending` lists every row that is not met and every part of the specification that is not built yet. The real-number model, its sndr and agreement rows, and the planted fault that moves a model figure belong to the next stage, and the run time of the whole-modulator bench has not been cut. The design review is kept in doc/design_review.rst, and each design failure met so far has a short note with its cause and fix in doc/notes/, among them the open notes on the layout's systematic offset, the extracted loads, FIA settling at ss_cold and the references applied before the supply.

@@ -18,9 +18,11 @@ A small shared library, loaded into ngspice with LD_PRELOAD for these runs only,
 
 ## Fix
 
-Each whole-modulator bench (modulator_dc, the DC sweep and the offset bench) includes benches/solver_steps.spice. It is a zero-volt PWL source with a corner every 0.2 ns from 2 to 13 ns after each edge of CLK, repeated every period, and benches/solver_steps.py writes it. ngspice places a time point on every corner and starts again from a short step after it, so no step spans a phase edge. The window covers the phase edges at every sign-off corner, since p1 falls 2.5 to 4.6 ns after the fall of CLK and rises 5.6 to 10.8 ns after its rise at ff_hot, tt and ss_cold (clock_generator bench, run clk). Nothing is loosened. The clock and input edges, Gear integration, reltol of 1e-4 and the 5 ns step cap are unchanged.
+Each whole-modulator bench (modulator_dc, the DC sweep and the offset bench) includes benches/solver_steps.spice, which benches/solver_steps.py writes. It is a zero-volt PWL source, repeated every period, with a corner every 0.2 ns from 1.5 to 6 ns after the fall of CLK and from 4.5 to 12 ns after its rise. ngspice places a time point on every corner and starts again from a short step after it, so no step spans an edge of p1. The windows hold both edges of p1 at every sign-off corner, because p1 falls 2.5 to 4.6 ns after the fall of CLK and rises 5.6 to 10.8 ns after its rise at ff_hot, tt and ss_cold (clock_generator bench, run clk). Nothing is loosened. The clock and input edges, Gear integration, reltol of 1e-4 and the 5 ns step cap are unchanged.
 
-With the breakpoints, the three inputs that had stopped at tt (-0.72, -0.48 and +0.25 FS) ran all 450 cycles (runs s_-0.72, s_-0.48 and s_0.25). Their iterates held no node beyond 5 V, apart from two iterations at the first strobe during RESET, when the comparator's inputs are exactly equal. The cost is about 810 accepted steps a cycle against 448.
+The windows come from a map of the divergences. In a 60-cycle run at +0.24 FS without breakpoints, 63 of the 64 time points whose iteration diverged lay 2 to 3.5 ns after the fall of CLK, where p1 falls, and one lay 6.5 ns after the rise, where p1 rises (run short_0.24). A first try with corners from 2 to 13 ns after both edges of CLK ran the three inputs that had stopped at tt (-0.72, -0.48 and +0.25 FS) through all 450 cycles. Their iterates held no node beyond 5 V, apart from two iterations at the first strobe during RESET, when the comparator's inputs are exactly equal (runs s_-0.72, s_-0.48 and s_0.25). It took about 810 accepted steps a cycle against 448, so the windows were narrowed to the edges of p1.
+
+With the narrowed windows, `make dc_sweep` ran all seven inputs from -0.72 to +0.72 FS at tt through 450 cycles, each within 0.75 % FS of the ideal density, at 638 to 650 steps a cycle (run of 25 December 2026). modulator_dc ran through at tt, ss_cold and ff_hot, at 620 to 655 steps a cycle (run mdc).
 
 ## Tries that did not help
 
@@ -28,6 +30,6 @@ With the breakpoints, the three inputs that had stopped at tt (-0.72, -0.48 and 
 |---|---|
 | Step capped at 1 ns | -0.72 FS stopped at 11.3 us and -0.48 FS at 27.9 us (runs t1) |
 | Step capped at 2 ns | -0.48 FS stopped at 7.2 us (run t2) |
-| itl4 = 10 set in the deck, and itl1 = 10 as well | no change; a failed time point still took 100 iterations in ngspice 45 (runs itl4_probe and itl1_probe) |
+| itl4 = 10 set in the deck, and itl1 = 10 as well | No change. A failed time point still took 100 iterations in ngspice 45 (runs itl4_probe and itl1_probe) |
 
 The clock generator keeps its RC delays, which the plan prefers for their small spread over the corners.
