@@ -95,7 +95,7 @@ The noise figure is an estimate from .noise, because ngspice has no periodic noi
 
 ## Results
 
-The figures below come from the sign-off run of 25 December 2026 (`make test`, logs in build/signoff), unless a row names another run. The whole-modulator rows come from run mdc of the same day, which ran modulator_dc at the three corners with the solver breakpoints described below, and the offset row from run offset of the same day, on the same benches. Every bench that holds the first integrator simulates its extracted netlist (capacitance only), and every other block is simulated from its schematic. The noise and stability benches hold hand copies of the integrators, which carry the extracted node capacitances of the drawn first integrator as loads. signoff's own table calls a row 'met on the schematic' while any block of its deck is a schematic, and its log names the blocks that it simulated from SPICE, which never include integrator1. The model does not exist yet.
+The figures below come from the sign-off run of 25 December 2026 (`make test`, logs in build/signoff), unless a row names another run. The whole-modulator rows come from run mdc of the same day, which ran modulator_dc at the three corners with the solver breakpoints described below, and the offset row from run offset of the same day, on the same benches. CI on a clean clone of the same day gave the same figures for every row. Every bench that holds the first integrator simulates its extracted netlist (capacitance only), and every other block is simulated from its schematic. The noise and stability benches hold hand copies of the integrators, which carry the extracted node capacitances of the drawn first integrator as loads. signoff's own table calls a row 'met on the schematic' while any block of its deck is a schematic, and its log names the blocks that it simulated from SPICE, which never include integrator1. The model does not exist yet.
 
 | Row | Limit | tt | ss_cold | ff_hot | First integrator | Run | Status |
 |---|---|---|---|---|---|---|---|
@@ -148,7 +148,7 @@ These figures are printed by the benches beside the rows, in `signoff sim` runs 
 
 ### DC transfer
 
-`make dc_sweep` runs the whole modulator at tt at seven DC inputs across the range in which the second integrator stays within its swing (run dc_sweep of 25 December 2026, about 30 minutes with its seven runs and three others sharing 8 cores, extracted first integrator). Every input runs through all 450 cycles and lies within 0.75 % FS of the ideal density. Every error has the same sign, as the first integrator's systematic offset would give.
+`make dc_sweep` runs the whole modulator at tt at seven DC inputs across the range in which the second integrator stays within its swing (run dc_sweep of 25 December 2026, about 30 minutes with its seven runs and three others sharing 8 cores, extracted first integrator). Every input runs through all 450 cycles and lies within 0.75 % FS of the ideal density. Every error has the same sign, which points to the systematic offset that the offset bench also finds in the drawn first integrator.
 
 | Input (FS) | Ideal density | Density | Error (% FS) |
 |---|---|---|---|
@@ -164,7 +164,7 @@ doc/crossings.md gives the same benches at the twelve crossings of the specifica
 
 ### Run time
 
-One 450-cycle run of the whole modulator with the extracted first integrator and the solver breakpoints takes 620 to 655 accepted steps a cycle (runs mdc and dc_sweep), against 434 to 455 without the breakpoints (run ext_dc). With ten such runs sharing 8 cores, each took about 30 minutes. The steps gather in the 10 ns after each clock edge, where the clock generator's phases follow one another and the switches move their charge. In a 60-cycle run at tt without the breakpoints, 189 of 447 steps a cycle fell after the rising edge of CLK, 202 after the falling edge, and 55 in the remaining 175 ns (run steps). Gear integration and reltol 1e-4 are kept, and the cost has not been cut yet, which signoff/pending records.
+One 450-cycle run of the whole modulator with the extracted first integrator and the solver breakpoints takes 620 to 655 accepted steps a cycle (runs mdc and dc_sweep), against 434 to 455 without the breakpoints (run ext_dc). With ten such runs sharing 8 cores, each took about 30 minutes. The steps gather in the 10 ns after each clock edge, where the clock generator's phases follow one another and the switches move their charge. In a 60-cycle run at tt without the breakpoints, 189 of 447 steps a cycle fell after the rising edge of CLK, 202 after the falling edge, and 55 in the remaining 175 ns (run steps). Gear integration and reltol 1e-4 are kept, and the cost has not been cut yet, which signoff/pending records. CI on a clean clone took 25.2 minutes on 8 cores (25 December 2026), of which the modulator's rows took 23.9 minutes with the three whole-modulator runs side by side.
 
 ## Open items
 
