@@ -83,11 +83,10 @@ runs of revision B that each row names, with the first integrator extracted from
      - medium
      - One cycle is timed as soon as two blocks exist and recorded as steps per cycle. The phase
        delays are RC sections, and both circuit faults aim at block benches.
-     - The CI wall time and the steps per cycle recorded in the README. With the solver
-       breakpoints at the edges of p1, which keep Newton from diverging across the comparator's
-       strobe and reset, the run takes 620 to 655 accepted steps a cycle and about 30 minutes
-       with ten runs sharing 8 cores (runs mdc and dc_sweep). The cost has not been cut, and
-       signoff/pending records it.
+     - The CI wall time and the steps per cycle recorded in the README. The solver breakpoints
+       at the edges of p1 keep Newton from diverging across the comparator's strobe and reset,
+       and with them the run holds at the default reltol of 1e-3. It takes 401 to 430 accepted
+       steps a cycle (run rel_mdc), against 620 to 655 with the breakpoints at reltol 1e-4.
    * - R9
      - integrator1 does not fit its first area budget.
      - low
@@ -128,6 +127,6 @@ runs of revision B that each row names, with the first integrator extracted from
      - The README's run-time section. In run ext_dc one 450-cycle run took 17.6 minutes at
        ss_cold and 17.9 at ff_hot, at 434 and 455 accepted steps a cycle. The steps gather in
        the 10 ns after each clock edge, where the clock generator's phases follow each other.
-       The solver breakpoints that let the run complete at every input raise it to 620 to 655
-       steps a cycle (run mdc). The cost is not cut yet. CI on a clean clone took 25.2 minutes
-       on 8 cores.
+       The solver breakpoints that let the run complete at every input raised it to 620 to 655
+       steps a cycle at reltol 1e-4 (run mdc), and the default reltol, clean once the breakpoints
+       were in, brings it to 401 to 430 (run rel_mdc).

@@ -95,15 +95,15 @@ The noise figure is an estimate from .noise, because ngspice has no periodic noi
 
 ## Results
 
-The figures below come from the sign-off run of 25 December 2026 (`make test`, logs in build/signoff), unless a row names another run. The whole-modulator rows come from run mdc of the same day, which ran modulator_dc at the three corners with the solver breakpoints described below, and the offset row from run offset of the same day, on the same benches. CI on a clean clone of the same day gave the same figures for every row. Every bench that holds the first integrator simulates its extracted netlist (capacitance only), and every other block is simulated from its schematic. The noise and stability benches hold hand copies of the integrators, which carry the extracted node capacitances of the drawn first integrator as loads. signoff's own table calls a row 'met on the schematic' while any block of its deck is a schematic, and its log names the blocks that it simulated from SPICE, which never include integrator1. The model does not exist yet.
+The figures below come from the sign-off run of 25 December 2026 (`make test`, logs in build/signoff), unless a row names another run. The whole-modulator rows come from run rel_mdc of the same day, which ran modulator_dc at the three corners with the solver breakpoints and the solver settings described below, and the offset row from run offset of the same day, on the same benches. Every bench that holds the first integrator simulates its extracted netlist (capacitance only), and every other block is simulated from its schematic. The noise and stability benches hold hand copies of the integrators, which carry the extracted node capacitances of the drawn first integrator as loads. signoff's own table calls a row 'met on the schematic' while any block of its deck is a schematic, and its log names the blocks that it simulated from SPICE, which never include integrator1. The model does not exist yet.
 
 | Row | Limit | tt | ss_cold | ff_hot | First integrator | Run | Status |
 |---|---|---|---|---|---|---|---|
-| density_typical (% FS) | at most 2 | 0.75 | | | extracted | mdc | met |
-| density (% FS) | at most 2 | 0.75 | 0.50 | 0.75 | extracted | mdc | met |
-| settling (cycles) | at most 50 | 0 | 0 | 0 | extracted | mdc | met |
-| cm_drift (mV) | at most 60 | 26.6 | 12.6 | 51.0 | extracted | mdc | met |
-| power (uW) | at most 40, at tt | 27.4 | | | extracted | mdc | met |
+| density_typical (% FS) | at most 2 | 0.75 | | | extracted | rel_mdc | met |
+| density (% FS) | at most 2 | 0.75 | 0.50 | 0.75 | extracted | rel_mdc | met |
+| settling (cycles) | at most 50 | 0 | 0 | 0 | extracted | rel_mdc | met |
+| cm_drift (mV) | at most 60 | 27.0 | 12.8 | 51.6 | extracted | rel_mdc | met |
+| power (uW) | at most 40, at tt | 27.1 | | | extracted | rel_mdc | met |
 | fia_gain_mid (dB) | at least 30 | 36.5 | 33.9 | 34.6 | extracted | sign-off | met |
 | fia_gain_edge (dB) | at least 24 | 36.8 | 37.8 | 33.3 | extracted | sign-off | met |
 | noise at 85 C (uV rms, estimate from .noise) | at most 25 | 13.6 | 13.3 | 14.1 | copies with extracted loads | sign-off | met |
@@ -112,7 +112,7 @@ The figures below come from the sign-off run of 25 December 2026 (`make test`, l
 | sndr on the model (dB) | at least 74 | | | | | | not built |
 | agreement of model and transistors (% FS) | at most 1 | | | | | | not built |
 
-The whole-modulator run goes through all 450 cycles at every corner and at every DC input tried. Earlier it stopped at tt with 'Timestep too small', because Newton's iteration across a long step at the comparator's strobe diverged, the kit's PSP103 model returned NaN at the diverged iterate, and ngspice retried from that iterate. Each whole-modulator bench now includes benches/solver_steps.spice, a zero-volt source whose corners every 0.2 ns around both edges of p1 keep every step there short. It changes no edge, source or tolerance (see the design note on Newton at the phase edges). The ff_hot common mode leaves RESET about 25 mV below VCM, because the bench's references start before the supply (see the design note on references applied before the supply). At ss_cold and ff_hot, run mdc gave 16.8 uW and 39.8 uW.
+The whole-modulator run goes through all 450 cycles at every corner and at every DC input tried. Earlier it stopped at tt with 'Timestep too small', because Newton's iteration across a long step at the comparator's strobe diverged, the kit's PSP103 model returned NaN at the diverged iterate, and ngspice retried from that iterate. Each whole-modulator bench now includes benches/solver_steps.spice, a zero-volt source whose corners every 0.2 ns around both edges of p1 keep every step there short. It changes no edge or source (see the design note on Newton at the phase edges). With it, modulator_dc and the DC sweep run clean at ngspice's default reltol of 1e-3 instead of 1e-4. Against a run at 1e-4 (run mdc) the densities and settling are the same, cm_drift lies within 0.6 mV, and power reads 1.2 to 1.6 % lower, in two thirds of the steps. The offset bench keeps reltol at 1e-4. The ff_hot common mode leaves RESET about 25 mV below VCM, because the bench's references start before the supply (see the design note on references applied before the supply). At ss_cold and ff_hot, run rel_mdc gave 16.5 uW and 39.5 uW.
 
 The drawn first integrator's own configuration, signoff/integrator1.toml, ends in SIGNOFF PASS in the same run. DRC in KLayout is clean, LVS matches 104 devices, and Magic's extraction gives 1,100 fF of wiring capacitance. Its one row, fia_gain_mid on the extracted block loaded by the second integrator's sampling network, and its planted missing via are met and caught.
 
@@ -148,15 +148,15 @@ These figures are printed by the benches beside the rows, in `signoff sim` runs 
 
 ### DC transfer
 
-`make dc_sweep` runs the whole modulator at tt at seven DC inputs across the range in which the second integrator stays within its swing (run dc_sweep of 25 December 2026, about 30 minutes with its seven runs and three others sharing 8 cores, extracted first integrator). Every input runs through all 450 cycles and lies within 0.75 % FS of the ideal density. Every error has the same sign, which points to the systematic offset that the offset bench also finds in the drawn first integrator.
+`make dc_sweep` runs the whole modulator at tt at seven DC inputs across the range in which the second integrator stays within its swing. The table comes from runs rel_-0.72 to rel_0.72 of 25 December 2026, one `signoff sim` of the sweep's deck for each input, about 22 minutes each with ten runs sharing 8 cores, with the extracted first integrator. Every input runs through all 450 cycles and lies within 0.75 % FS of the ideal density. Every error has the same sign, which points to the systematic offset that the offset bench also finds in the drawn first integrator. The same sweep at reltol 1e-4 gave the same densities to within one decision in 400 (run dc_sweep).
 
 | Input (FS) | Ideal density | Density | Error (% FS) |
 |---|---|---|---|
 | -0.72 | 0.140 | 0.1475 | 0.75 |
-| -0.48 | 0.260 | 0.2675 | 0.75 |
-| -0.24 | 0.380 | 0.3875 | 0.75 |
-| 0 | 0.500 | 0.5050 | 0.50 |
-| +0.24 | 0.620 | 0.6275 | 0.75 |
+| -0.48 | 0.260 | 0.2650 | 0.50 |
+| -0.24 | 0.380 | 0.3850 | 0.50 |
+| 0 | 0.500 | 0.5075 | 0.75 |
+| +0.24 | 0.620 | 0.6250 | 0.50 |
 | +0.48 | 0.740 | 0.7450 | 0.50 |
 | +0.72 | 0.860 | 0.8675 | 0.75 |
 
@@ -164,8 +164,8 @@ doc/crossings.md gives the same benches at the twelve crossings of the specifica
 
 ### Run time
 
-One 450-cycle run of the whole modulator with the extracted first integrator and the solver breakpoints takes 620 to 655 accepted steps a cycle (runs mdc and dc_sweep), against 434 to 455 without the breakpoints (run ext_dc). With ten such runs sharing 8 cores, each took about 30 minutes. The steps gather in the 10 ns after each clock edge, where the clock generator's phases follow one another and the switches move their charge. In a 60-cycle run at tt without the breakpoints, 189 of 447 steps a cycle fell after the rising edge of CLK, 202 after the falling edge, and 55 in the remaining 175 ns (run steps). Gear integration and reltol 1e-4 are kept, and the cost has not been cut yet, which signoff/pending records. CI on a clean clone took 25.2 minutes on 8 cores (25 December 2026), of which the modulator's rows took 23.9 minutes with the three whole-modulator runs side by side.
+One 450-cycle run of the whole modulator with the extracted first integrator takes 401 to 430 accepted steps a cycle (run rel_mdc), against 434 to 455 before the solver breakpoints at reltol 1e-4 (run ext_dc) and 620 to 655 with the breakpoints at reltol 1e-4 (run mdc). With ten such runs sharing 8 cores, each took about 22 to 25 minutes. The steps gather in the 10 ns after each clock edge, where the clock generator's phases follow one another and the switches move their charge. In a 60-cycle run at tt before the breakpoints, 189 of 447 steps a cycle fell after the rising edge of CLK, 202 after the falling edge, and 55 in the remaining 175 ns (run steps). The clock generator's chain of RC sections and sharpening inverters is the next place to cut.
 
 ## Open items
 
-`signoff/pending` lists every row that is not met and every part of the specification that is not built yet. The real-number model, its sndr and agreement rows, and the planted fault that moves a model figure belong to the next stage, and the run time of the whole-modulator bench has not been cut. The design review is kept in doc/design_review.rst, and each design failure met so far has a short note with its cause and fix in doc/notes/, among them the open notes on the layout's systematic offset, the extracted loads, FIA settling at ss_cold and the references applied before the supply.
+`signoff/pending` lists every row that is not met and every part of the specification that is not built yet. The real-number model, its sndr and agreement rows, and the planted fault that moves a model figure belong to the next stage. The design review is kept in doc/design_review.rst, and each design failure met so far has a short note with its cause and fix in doc/notes/, among them the open notes on the layout's systematic offset, the extracted loads, FIA settling at ss_cold and the references applied before the supply.
