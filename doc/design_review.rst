@@ -129,4 +129,5 @@ runs of revision B that each row names, with the first integrator extracted from
        the 10 ns after each clock edge, where the clock generator's phases follow each other.
        The solver breakpoints that let the run complete at every input raised it to 620 to 655
        steps a cycle at reltol 1e-4 (run mdc), and the default reltol, clean once the breakpoints
-       were in, brings it to 401 to 430 (run rel_mdc).
+       were in, brings it to 401 to 430 (run rel_mdc). CI on a clean clone then took
+       16.8 minutes on 8 cores, with the modulator's rows at 15.3 minutes.

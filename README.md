@@ -95,7 +95,7 @@ The noise figure is an estimate from .noise, because ngspice has no periodic noi
 
 ## Results
 
-The figures below come from the sign-off run of 25 December 2026 (`make test`, logs in build/signoff), unless a row names another run. The whole-modulator rows come from run rel_mdc of the same day, which ran modulator_dc at the three corners with the solver breakpoints and the solver settings described below, and the offset row from run offset of the same day, on the same benches. Every bench that holds the first integrator simulates its extracted netlist (capacitance only), and every other block is simulated from its schematic. The noise and stability benches hold hand copies of the integrators, which carry the extracted node capacitances of the drawn first integrator as loads. signoff's own table calls a row 'met on the schematic' while any block of its deck is a schematic, and its log names the blocks that it simulated from SPICE, which never include integrator1. The model does not exist yet.
+The figures below come from the sign-off run of 25 December 2026 (`make test`, logs in build/signoff), unless a row names another run. The whole-modulator rows come from run rel_mdc of the same day, which ran modulator_dc at the three corners with the solver breakpoints and the solver settings described below, and the offset row from run offset of the same day, on the same benches. CI on a clean clone on 26 December 2026 gave the same judged figure, the worst over the corners, for every row. Every bench that holds the first integrator simulates its extracted netlist (capacitance only), and every other block is simulated from its schematic. The noise and stability benches hold hand copies of the integrators, which carry the extracted node capacitances of the drawn first integrator as loads. signoff's own table calls a row 'met on the schematic' while any block of its deck is a schematic, and its log names the blocks that it simulated from SPICE, which never include integrator1. The model does not exist yet.
 
 | Row | Limit | tt | ss_cold | ff_hot | First integrator | Run | Status |
 |---|---|---|---|---|---|---|---|
@@ -148,7 +148,7 @@ These figures are printed by the benches beside the rows, in `signoff sim` runs 
 
 ### DC transfer
 
-`make dc_sweep` runs the whole modulator at tt at seven DC inputs across the range in which the second integrator stays within its swing. The table comes from runs rel_-0.72 to rel_0.72 of 25 December 2026, one `signoff sim` of the sweep's deck for each input, about 22 minutes each with ten runs sharing 8 cores, with the extracted first integrator. Every input runs through all 450 cycles and lies within 0.75 % FS of the ideal density. Every error has the same sign, which points to the systematic offset that the offset bench also finds in the drawn first integrator. The same sweep at reltol 1e-4 gave the same densities to within one decision in 400 (run dc_sweep).
+`make dc_sweep` runs the whole modulator at tt at seven DC inputs across the range in which the second integrator stays within its swing. The table comes from `make dc_sweep` of 26 December 2026, 14.5 to 15 minutes a run with its seven runs sharing 8 cores, with the extracted first integrator. Runs rel_-0.72 to rel_0.72 of the day before, the same deck run one input at a time, gave the same densities. Every input runs through all 450 cycles and lies within 0.75 % FS of the ideal density. Every error has the same sign, which points to the systematic offset that the offset bench also finds in the drawn first integrator. The same sweep at reltol 1e-4 gave the same densities to within one decision in 400 (run dc_sweep).
 
 | Input (FS) | Ideal density | Density | Error (% FS) |
 |---|---|---|---|
@@ -164,7 +164,7 @@ doc/crossings.md gives the same benches at the twelve crossings of the specifica
 
 ### Run time
 
-One 450-cycle run of the whole modulator with the extracted first integrator takes 401 to 430 accepted steps a cycle (run rel_mdc), against 434 to 455 before the solver breakpoints at reltol 1e-4 (run ext_dc) and 620 to 655 with the breakpoints at reltol 1e-4 (run mdc). With ten such runs sharing 8 cores, each took about 22 to 25 minutes. The steps gather in the 10 ns after each clock edge, where the clock generator's phases follow one another and the switches move their charge. In a 60-cycle run at tt before the breakpoints, 189 of 447 steps a cycle fell after the rising edge of CLK, 202 after the falling edge, and 55 in the remaining 175 ns (run steps). The clock generator's chain of RC sections and sharpening inverters is the next place to cut.
+One 450-cycle run of the whole modulator with the extracted first integrator takes 401 to 430 accepted steps a cycle (run rel_mdc), against 434 to 455 before the solver breakpoints at reltol 1e-4 (run ext_dc) and 620 to 655 with the breakpoints at reltol 1e-4 (run mdc). One run takes about 15 minutes with seven such runs sharing 8 cores (`make dc_sweep` of 26 December 2026), and in CI on a clean clone the modulator's rows took 15.3 minutes with the three whole-modulator runs side by side. The steps gather in the 10 ns after each clock edge, where the clock generator's phases follow one another and the switches move their charge. In a 60-cycle run at tt before the breakpoints, 189 of 447 steps a cycle fell after the rising edge of CLK, 202 after the falling edge, and 55 in the remaining 175 ns (run steps). The clock generator's chain of RC sections and sharpening inverters is the next place to cut. CI on a clean clone took 16.8 minutes on 8 cores (26 December 2026), against 25.2 minutes at reltol 1e-4 with the breakpoints the day before.
 
 ## Open items
 

@@ -24,7 +24,7 @@ The windows come from a map of the divergences. In a 60-cycle run at +0.24 FS wi
 
 With the narrowed windows, `make dc_sweep` ran all seven inputs from -0.72 to +0.72 FS at tt through 450 cycles, each within 0.75 % FS of the ideal density, at 638 to 650 steps a cycle (run of 25 December 2026). modulator_dc ran through at tt, ss_cold and ff_hot, at 620 to 655 steps a cycle (run mdc).
 
-With the breakpoints in place, the whole-modulator benches went back to ngspice's default reltol of 1e-3, which the earlier notes had tightened to 1e-4 against the same stops. modulator_dc ran through at tt, ss_cold and ff_hot with the same density error (0.75, 0.50 and 0.75 % FS), cm_drift within 0.6 mV (27.0, 12.8 and 51.6 mV) and power 1.2 to 1.6 % lower (27.1, 16.5 and 39.5 uW) than at 1e-4, at 401 to 430 steps a cycle (run rel_mdc). The seven DC inputs at tt also ran through, each within 0.75 % FS and within one decision in 400 of the run at 1e-4, at 416 to 420 steps a cycle (runs rel_-0.72 to rel_0.72). The offset bench keeps reltol at 1e-4, because it reads millivolts.
+With the breakpoints in place, the whole-modulator benches went back to ngspice's default reltol of 1e-3, which the earlier notes had tightened to 1e-4 against the same stops. modulator_dc ran through at tt, ss_cold and ff_hot with the same density error (0.75, 0.50 and 0.75 % FS), cm_drift within 0.6 mV (27.0, 12.8 and 51.6 mV) and power 1.2 to 1.6 % lower (27.1, 16.5 and 39.5 uW) than at 1e-4, at 401 to 430 steps a cycle (run rel_mdc). The seven DC inputs at tt also ran through, each within 0.75 % FS and within one decision in 400 of the run at 1e-4, at 416 to 420 steps a cycle (runs rel_-0.72 to rel_0.72), and `make dc_sweep` with the committed deck gave the same densities on 26 December 2026. The offset bench keeps reltol at 1e-4, because it reads millivolts.
 
 ## Tries that did not help
 
