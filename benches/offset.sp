@@ -62,7 +62,7 @@ XWY2P y2p 0 cparasitic c=10f
 XWY2N y2n 0 cparasitic c=10f
 
 * Solve with Gear steps
-* Use the whole-modulator bench's settings, because looser ones stopped with 'Timestep too small' at a clock edge
+* Keep reltol at 1e-4 with the 5 ns step cap, because the bench reads an offset of a few millivolts
 .option method=gear reltol=1e-4
 
 .save v(y1p) v(y1n) v(clk)

@@ -6,7 +6,8 @@ specification, the plan and the locked limits. Each finding below was worked thr
 case, and the plan now carries its fix. The last column names the row, test or run that covers the
 finding, and says so where that coverage is not built yet. Figures in the failing cases are the
 reviewers' hand calculations. Figures in the last column for R1 to R9 come from the sign-off
-run of 25 December 2026 on the schematic, before revision B. Figures for R10 to R12 come from the
+run of 25 December 2026 on the schematic, before revision B, except those of R8, which name
+their runs of revision B. Figures for R10 to R12 come from the
 runs of revision B that each row names, with the first integrator extracted from its layout.
 
 .. list-table::
@@ -83,10 +84,11 @@ runs of revision B that each row names, with the first integrator extracted from
      - medium
      - One cycle is timed as soon as two blocks exist and recorded as steps per cycle. The phase
        delays are RC sections, and both circuit faults aim at block benches.
-     - The CI wall time and the steps per cycle recorded in the README. The solver breakpoints
-       at the edges of p1 keep Newton from diverging across the comparator's strobe and reset,
-       and with them the run holds at the default reltol of 1e-3. It takes 401 to 430 accepted
-       steps a cycle (run rel_mdc), against 620 to 655 with the breakpoints at reltol 1e-4.
+     - The CI wall time and the steps per cycle recorded in the README, from runs of revision B
+       with the first integrator extracted. The solver breakpoints at the edges of p1 keep
+       Newton from diverging across the comparator's strobe and reset, and with them the run
+       holds at the default reltol of 1e-3. It takes 401 to 430 accepted steps a cycle (run
+       rel_mdc), against 620 to 655 with the breakpoints at reltol 1e-4 (run mdc).
    * - R9
      - integrator1 does not fit its first area budget.
      - low

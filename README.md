@@ -164,7 +164,7 @@ doc/crossings.md gives the same benches at the twelve crossings of the specifica
 
 ### Run time
 
-One 450-cycle run of the whole modulator with the extracted first integrator takes 401 to 430 accepted steps a cycle (run rel_mdc), against 434 to 455 before the solver breakpoints at reltol 1e-4 (run ext_dc) and 620 to 655 with the breakpoints at reltol 1e-4 (run mdc). One run takes about 15 minutes with seven such runs sharing 8 cores (`make dc_sweep` of 26 December 2026), and in CI on a clean clone the modulator's rows took 15.3 minutes with the three whole-modulator runs side by side. The steps gather in the 10 ns after each clock edge, where the clock generator's phases follow one another and the switches move their charge. In a 60-cycle run at tt before the breakpoints, 189 of 447 steps a cycle fell after the rising edge of CLK, 202 after the falling edge, and 55 in the remaining 175 ns (run steps). The clock generator's chain of RC sections and sharpening inverters is the next place to cut. CI on a clean clone took 16.8 minutes on 8 cores (26 December 2026), against 25.2 minutes at reltol 1e-4 with the breakpoints the day before.
+One 450-cycle run of the whole modulator with the extracted first integrator takes 401 to 430 accepted steps a cycle (run rel_mdc), against 434 to 455 before the solver breakpoints at reltol 1e-4 (run ext_dc) and 620 to 655 with the breakpoints at reltol 1e-4 (run mdc). One run takes about 15 minutes with seven such runs sharing 8 cores (`make dc_sweep` of 26 December 2026), and in CI on a clean clone the modulator's rows took 15.3 minutes with the three whole-modulator runs side by side. The steps gather in the 10 ns after each clock edge, where the clock generator's phases follow one another and the switches move their charge. In a 60-cycle run at tt with the extracted first integrator before the breakpoints, 189 of 447 steps a cycle fell after the rising edge of CLK, 202 after the falling edge, and 55 in the remaining 175 ns (run steps). The clock generator's chain of RC sections and sharpening inverters is the next place to cut. CI on a clean clone took 16.8 minutes on 8 cores (26 December 2026), against 25.2 minutes at reltol 1e-4 with the breakpoints the day before.
 
 ## Open items
 

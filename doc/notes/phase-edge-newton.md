@@ -1,6 +1,6 @@
 # Newton diverges at the phase edges
 
-The whole-modulator transient stopped with 'Timestep too small ... trouble with node "vrefp"' at many DC inputs, and at tt at +FS/4 after 25.59 us. The earlier notes blamed the compiled PSP103 model of a settled switch. This note records the actual cause and the fix.
+The whole-modulator transient stopped with 'Timestep too small ... trouble with node "vrefp"' at many DC inputs, and at tt at +FS/4 after 25.59 us. The earlier notes blamed the compiled PSP103 model of a settled switch. This note records the actual cause and the fix. Every whole-modulator run that it names holds the extracted first integrator, with every other block from its schematic, and runs at tt unless it names a corner. The clock_generator bench runs from the schematic.
 
 ## Cause
 

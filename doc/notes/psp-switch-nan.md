@@ -44,4 +44,4 @@ Replacing the rppd delays did not remove the stop, so the clock generator keeps 
 
 ## Status
 
-Superseded. The terminal voltages that ngspice handed the model at the first NaN were near -4e8 V on the channel and 4e9 V on the gate, because Newton's iteration across a long step at the comparator's strobe had diverged. The model is not at fault at any bias that the circuit reaches. The whole-modulator benches now place solver breakpoints at the edges of p1, and every input and corner runs through (design note on Newton at the phase edges).
+Superseded. The terminal voltages that ngspice handed the model at the first NaN were near -4e8 V on the channel and 4e9 V on the gate, because Newton's iteration across a long step at the comparator's strobe had diverged (run probe_tt, whole-modulator deck at tt with the extracted first integrator). The model is not at fault at any bias that the circuit reaches. The whole-modulator benches now place solver breakpoints at the edges of p1, and every input and corner runs through (design note on Newton at the phase edges).
