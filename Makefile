@@ -3,11 +3,10 @@
 CONFIG := signoff/modulator.toml
 CORNER ?= tt
 JOBS ?= $(shell nproc)
-MODULATOR_JOBS ?= $(shell expr $(JOBS) - 2 \| 1)
 PYTHON ?= python3
-BENCHES := modulator_dc fia_gain noise stability offset clock_generator comparator
+BENCHES := modulator_dc fia_gain noise stability offset clock_generator comparator model_bench agreement
 
-.PHONY: setup modulator test design plot crossings layout dc_sweep $(BENCHES)
+.PHONY: setup modulator model test design plot datasheet crossings layout dc_sweep $(BENCHES)
 
 # Install the Python packages that the project imports
 setup:
@@ -17,9 +16,20 @@ setup:
 modulator: setup
 	signoff sim $(CONFIG) modulator_dc --corner $(CORNER)
 
+# Build the real-number model with Verilator into build/model
+model:
+	$(MAKE) -C model
+
 # Run one bench at one corner, for example make noise CORNER=ff_hot
-$(filter-out modulator_dc,$(BENCHES)) modulator_dc:
+$(filter-out modulator_dc model_bench agreement,$(BENCHES)) modulator_dc:
 	signoff sim $(CONFIG) $@ --corner $(CORNER)
+
+# Run the model's benches at one corner
+model_bench: model
+	signoff sim $(CONFIG) model --corner $(CORNER)
+
+agreement: model
+	signoff sim $(CONFIG) agreement --corner $(CORNER)
 
 # Run the whole modulator at seven DC inputs across the stable range at tt, JOBS at a time, outside CI
 dc_sweep: setup layout
@@ -37,15 +47,16 @@ layout: setup
 	$(PYTHON) layout/integrator1.py
 
 # Test the project's own code, check the drawn block's own rules, sign off both configurations side by side, then list what is open
-# Give the drawn block two of the jobs, because its own run is short and the whole-modulator runs set the wall time
-test: setup layout
+# Give the modulator every job and the drawn block two more, because the drawn block's run ends within about a minute
+# and the six whole-modulator runs with the block and model benches beside them set the wall time
+test: setup layout model
 	@status=0; \
 	$(PYTHON) -m pytest -q tests || status=1; \
 	echo "Checking LU.b and the wide-metal spacing rules on the drawn first integrator"; \
 	$(PYTHON) scripts/rule_check.py build/gds/integrator1.gds --cell integrator1 || status=1; \
 	mkdir -p build; \
 	signoff run signoff/integrator1.toml -j 2 > build/integrator1_signoff.log 2>&1 & drawn=$$!; \
-	signoff run $(CONFIG) -j $(MODULATOR_JOBS) || status=1; \
+	signoff run $(CONFIG) -j $(JOBS) || status=1; \
 	wait $$drawn || status=1; \
 	echo "Sign-off of the drawn first integrator:"; \
 	cat build/integrator1_signoff.log; \
@@ -57,6 +68,11 @@ test: setup layout
 plot:
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check matplotlib
 	$(PYTHON) scripts/plot_modulator.py build/signoff/modulator.sim.modulator_dc/spec/modulator_dc/$(CORNER) "modulator_dc at $(CORNER), extracted integrator1" doc/modulator_dc_$(CORNER).png
+
+# Draw the datasheet plots from the last sign-off run and the last DC sweep
+datasheet:
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check matplotlib
+	$(PYTHON) scripts/plot_datasheet.py
 
 # Run the block benches at the crossings of the specification's ranges, outside CI
 crossings: setup

@@ -2,12 +2,17 @@
 """Loop coefficients"""
 
 import math
+import sys
 import time
 
 import numpy as np
 
 import simulator
-from simulator import BUILD, progress
+from simulator import BUILD, ROOT, progress
+
+# Take the spectrum from the project's measurement code
+sys.path.insert(0, str(ROOT))
+from measure.spectrum import powers, sndr_db as sqnr  # noqa: E402
 
 SCRIPT = "coefficients"
 CLOCK = 5.12e6
@@ -64,38 +69,6 @@ def simulate(inputs, a1, b2, gain1=math.inf, gain2=math.inf, start=(0.0, 0.0)):
 
 def sine(amplitude_dbfs, samples=SAMPLES):
     return list(10 ** (amplitude_dbfs / 20) * np.sin(2 * np.pi * TONE / CLOCK * np.arange(samples)))
-
-
-def blackman_harris(samples):
-    phase = 2 * np.pi * np.arange(samples) / samples
-    return (0.35875 - 0.48829 * np.cos(phase) + 0.14128 * np.cos(2 * phase)
-            - 0.01168 * np.cos(3 * phase))
-
-
-def powers(samples, clock=CLOCK, band=BAND, tone=TONE):
-    """Signal and in-band noise power of a record, with a Blackman-Harris window"""
-    samples = np.asarray(samples, dtype=float)
-    if samples.ndim != 1 or len(samples) < 1024 or not np.all(np.isfinite(samples)):
-        raise ValueError("a spectrum needs a finite one-dimensional record of at least 1024 samples")
-    count = len(samples)
-    power = np.abs(np.fft.rfft(samples * blackman_harris(count))) ** 2
-    last = int(band / clock * count)
-    centre = int(round(tone / clock * count))
-
-    # Keep four bins each side for the window's main lobe, and skip the DC lobe
-    signal = np.zeros(len(power), dtype=bool)
-    signal[max(centre - 4, 0):centre + 5] = True
-    noise = np.zeros(len(power), dtype=bool)
-    noise[4:last + 1] = True
-    noise &= ~signal
-    if centre < 8 or centre > last:
-        raise ValueError(f"tone bin {centre} is not inside the band (bins 8 to {last})")
-    return power[signal].sum(), power[noise].sum()
-
-
-def sqnr(samples, **spectrum):
-    signal, noise = powers(samples, **spectrum)
-    return 10 * math.log10(signal / noise)
 
 
 def mean_sqnr(amplitude_dbfs, a1, b2, gain1=math.inf, gain2=math.inf, runs=4, seed=1):

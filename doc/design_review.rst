@@ -78,7 +78,10 @@ runs of revision B that each row names, with the first integrator extracted from
      - medium
      - Both FIAs are designed for 30 dB at full droop, and the model's characterisation runs a
        gain deck on integrator2 too.
-     - Not built yet. The model is open in the pending list.
+     - The sndr row. The model bench runs the integrator walk on both integrators at each corner
+       and hands the model a five-point gain table of each FIA. FIA2 reads 32.3 to 36.3 dB over
+       its swing, and the model's SNDR at -6 dBFS is 81.7, 81.7 and 78.3 dB at tt, ss_cold and
+       ff_hot (run model2).
    * - R8
      - The whole-modulator transient takes 14 to 20 minutes, not 10.
      - medium

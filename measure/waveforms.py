@@ -3,7 +3,7 @@
 import numpy as np
 
 
-class MeasurementError(Exception):
+class MeasurementError(ValueError):
     """A waveform file that cannot give the figure asked for."""
 
 

@@ -1,6 +1,6 @@
 # Second-order FIA delta-sigma modulator for IHP SG13G2
 
-This IP is a second-order, single-bit, fully differential switched-capacitor delta-sigma modulator. It samples at 5.12 MHz and delivers a bitstream for a 20 kHz band (oversampling ratio 128) from one 1.2 V supply. Both integrators use a floating inverter amplifier (FIA), a pair of CMOS inverters whose sources hang on a cap_cmim reservoir. The reservoir is recharged to the supply while its integrator samples and floats while the integrator transfers charge, so the amplifier draws charge only while it integrates and needs no common-mode feedback. Every block is a hand-written SPICE subcircuit in sg13_lv_nmos, sg13_lv_pmos, cap_cmim and rppd devices of the kit. The first integrator is also drawn, and every bench that holds it simulates its extracted netlist.
+This IP is a second-order, single-bit, fully differential switched-capacitor delta-sigma modulator. It samples at 5.12 MHz and delivers a bitstream for a 20 kHz band (oversampling ratio 128) from one 1.2 V supply. Both integrators use a floating inverter amplifier (FIA), a pair of CMOS inverters whose sources hang on a cap_cmim reservoir. The reservoir is recharged to the supply while its integrator samples and floats while the integrator transfers charge, so the amplifier draws charge only while it integrates and needs no common-mode feedback. Every block is a hand-written SPICE subcircuit in sg13_lv_nmos, sg13_lv_pmos, cap_cmim and rppd devices of the kit. The first integrator is also drawn, and every bench that holds it simulates its extracted netlist. A real-number SystemVerilog model, characterised on transistors at each corner, gives the SNDR and dynamic range. doc/datasheet.md is the user's datasheet.
 
 ## Block diagram
 
@@ -61,9 +61,9 @@ layout/integrator1.py draws the first integrator with gdstk from the kit's KLayo
 
 ## Running it
 
-The project needs the IHP SG13G2 kit under `PDK_ROOT`, ngspice 45, KLayout with its Python module, Magic and Netgen, Python 3 with pip, GNU make, and the `signoff` command, which judges every figure against the specification. Only a last line of SIGNOFF PASS from `signoff` is signed off. SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`.
+The project needs the IHP SG13G2 kit under `PDK_ROOT`, ngspice 45, KLayout with its Python module, Magic and Netgen, Verilator 5, Python 3 with pip, GNU make, and the `signoff` command, which judges every figure against the specification. Only a last line of SIGNOFF PASS from `signoff` is signed off. SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`.
 
-Run the tests, which install what they need, draw the first integrator, run the project's own unit tests and rule checks, and sign off both configurations side by side (signoff/modulator.toml for every row of the specification at its corners, and signoff/integrator1.toml for DRC, LVS, extraction and the gain of the drawn block), then print the open items:
+Run the tests, which install what they need, draw the first integrator, build the model, run the project's own unit tests and rule checks, and sign off both configurations side by side (signoff/modulator.toml for every row of the specification at its corners, and signoff/integrator1.toml for DRC, LVS, extraction and the gain of the drawn block), then print the open items:
 
     make test
 
@@ -72,6 +72,10 @@ Run the tests, which install what they need, draw the first integrator, run the 
 | `make modulator` | The whole modulator at the typical corner |
 | `make BENCH CORNER=NAME` | One bench at one corner, for example `make noise CORNER=ff_hot` |
 | `make layout` | The GDS of the first integrator in build/gds |
+| `make model` | The real-number model, built by Verilator into build/model |
+| `make model_bench CORNER=NAME` | The model bench at one corner |
+| `make agreement CORNER=NAME` | The agreement bench at one corner |
+| `make datasheet` | The datasheet's plots from the last sign-off run and the last DC sweep |
 | `make design` | The design scripts under `design/` |
 | `make dc_sweep` | The whole modulator at tt at seven DC inputs across the stable range, outside CI |
 | `make crossings` | The block benches at the crossings of the specification's ranges, outside CI, which rewrites doc/crossings.md |
@@ -87,15 +91,19 @@ Run the tests, which install what they need, draw the first integrator, run the 
 | offset | benches/offset.sp | integrator1 under mismatch with zero input and alternating decisions for 16 cycles after RESET, read twice with opposite first decisions and once with a known input, so that gain and leakage cancel. integrator2 is loaded by the comparator and SR latch |
 | clock_generator | benches/clock_generator.sp | Phase gap, delay, overlap and power of the clock generator with its switch loads |
 | comparator | benches/comparator.sp | The comparator and SR latch driven from the second integrator's own output network, with alternating inputs of 1 mV and falling levels down to 0.05 mV. It prints wrong decisions, decision time, the remaining hysteresis and whether every latch node is reset before the next strobe |
+| model | benches/model_bench.py | Characterises the blocks at the corner on transistors (benches/characterise.py with the decks in benches/model/ and the noise deck), writes the model's parameters into its run folder, runs the model at -6 dBFS and 1 kHz and over a sweep from -100 to -3 dBFS, and prints sndr_db and dr_db with the parameters. It also prints the SNDR and dynamic range with each error term removed |
+| agreement | benches/agreement.py | Runs the modulator_dc deck on transistors and the model, characterised in the same bench, at +FS/4 for 450 cycles, and prints density_delta_pct beside both densities |
 | fia_gain (drawn block) | benches/integrator1_gain.sp | The extracted first integrator alone, loaded by the second integrator's sampling network written out of kit devices, with the gain taken as in fia_gain |
 
 Density is the share of ones among cycles 50 to 449, against the ideal 0.625, and its error is given in % of the full-scale range. settle_cycles is the first cycle from which every 128-cycle window lies within 2 % FS of the run's own density over cycles 194 to 449. cm_drift_mv is the largest departure of either integrator's output common mode, sampled at the end of each of its integrating phases, from its value when RESET falls. power_uw is the mean VDD current over cycles 50 to 449 times VDD.
 
 The noise figure is an estimate from .noise, because ngspice has no periodic noise analysis and its devices are silent in a transient.
 
+The model's SNDR comes from a Blackman-Harris spectrum of 65536 samples in the 20 kHz band (measure/spectrum.py), with the signal and in-band noise powers summed over four seeds of the model's noise source. The dynamic range is the input range from the level at which the SNDR falls to 0 dB up to full scale, taken along a slope of one through the sweep's points from -80 to -20 dBFS.
+
 ## Results
 
-The figures below come from the sign-off run of 25 December 2026 (`make test`, logs in build/signoff), unless a row names another run. The whole-modulator rows come from run rel_mdc of the same day, which ran modulator_dc at the three corners with the solver breakpoints and the solver settings described below, and the offset row from run offset of the same day, on the same benches. CI on a clean clone on 26 December 2026 gave the same judged figure, the worst over the corners, for every row. Every bench that holds the first integrator simulates its extracted netlist (capacitance only), and every other block is simulated from its schematic. The noise and stability benches hold hand copies of the integrators, which carry the extracted node capacitances of the drawn first integrator as loads. signoff's own table calls a row 'met on the schematic' while any block of its deck is a schematic, and its log names the blocks that it simulated from SPICE, which never include integrator1. The model does not exist yet.
+The figures below come from the sign-off run of 25 December 2026 (`make test`, logs in build/signoff), unless a row names another run. The whole-modulator rows come from run rel_mdc of the same day, which ran modulator_dc at the three corners with the solver breakpoints and the solver settings described below, and the offset row from run offset of the same day, on the same benches. CI on a clean clone on 26 December 2026 gave the same judged figure, the worst over the corners, for every row. Every bench that holds the first integrator simulates its extracted netlist (capacitance only), and every other block is simulated from its schematic. The noise and stability benches hold hand copies of the integrators, which carry the extracted node capacitances of the drawn first integrator as loads. signoff's own table calls a row 'met on the schematic' while any block of its deck is a schematic, and its log names the blocks that it simulated from SPICE, which never include integrator1. The model rows come from run model2 and the agreement row from runs agree_tt and agree_corners of 26 December 2026, each a `signoff sim` of the bench named in the row.
 
 | Row | Limit | tt | ss_cold | ff_hot | First integrator | Run | Status |
 |---|---|---|---|---|---|---|---|
@@ -109,8 +117,12 @@ The figures below come from the sign-off run of 25 December 2026 (`make test`, l
 | noise at 85 C (uV rms, estimate from .noise) | at most 25 | 13.6 | 13.3 | 14.1 | copies with extracted loads | sign-off | met |
 | stability (deg) | at least 60 | 100.3 | 94.6 | 103.1 | copies with extracted loads | sign-off | met |
 | offset_mismatch, worst of 10 samples (% FS) | at most 2 | 0.75 | | | extracted | offset | met |
-| sndr on the model (dB) | at least 74 | | | | | | not built |
-| agreement of model and transistors (% FS) | at most 1 | | | | | | not built |
+| sndr on the model (dB) | at least 74 | 81.7 | 81.7 | 78.3 | extracted | model2 | met |
+| sndr_stretch on the model (dB) | 80, stretch | 81.7 | 81.7 | 78.3 | extracted | model2 | missed at ff_hot |
+| dynamic_range_stretch on the model (dB) | 86, stretch | 88.6 | 88.8 | 86.6 | extracted | model2 | met |
+| agreement of model and transistors (% FS) | at most 1 | 0 | 0 | 0 | extracted | agree_tt, agree_corners | met |
+
+At ff_hot the model reads 80.6 dB with ideal gain tables and 79.9 dB without its noise, so FIA1's gain compression at the edges of its swing is what keeps the SNDR below the stretch target there (doc/datasheet.md gives the gain tables). The model's offset parameter also sets its small-signal behaviour. Without the offsets the dynamic range at ff_hot reads 81.9 dB instead of 86.6 dB, because a DC offset keeps the single-bit loop away from the idle tones of a zero input.
 
 The whole-modulator run goes through all 450 cycles at every corner and at every DC input tried. Earlier it stopped at tt with 'Timestep too small', because Newton's iteration across a long step at the comparator's strobe diverged, the kit's PSP103 model returned NaN at the diverged iterate, and ngspice retried from that iterate. Each whole-modulator bench now includes benches/solver_steps.spice, a zero-volt source whose corners every 0.2 ns around both edges of p1 keep every step there short. It changes no edge or source (see the design note on Newton at the phase edges). With it, modulator_dc and the DC sweep run clean at ngspice's default reltol of 1e-3 instead of 1e-4. Against a run at 1e-4 (run mdc) the densities and settling are the same, cm_drift lies within 0.6 mV, and power reads 1.2 to 1.6 % lower, in two thirds of the steps. The offset bench keeps reltol at 1e-4. The ff_hot common mode leaves RESET about 25 mV below VCM, because the bench's references start before the supply (see the design note on references applied before the supply). At ss_cold and ff_hot, run rel_mdc gave 16.5 uW and 39.5 uW.
 
@@ -166,6 +178,18 @@ doc/crossings.md gives the same benches at the twelve crossings of the specifica
 
 One 450-cycle run of the whole modulator with the extracted first integrator takes 401 to 430 accepted steps a cycle (run rel_mdc), against 434 to 455 before the solver breakpoints at reltol 1e-4 (run ext_dc) and 620 to 655 with the breakpoints at reltol 1e-4 (run mdc). One run takes about 15 minutes with seven such runs sharing 8 cores (`make dc_sweep` of 26 December 2026), and in CI on a clean clone the modulator's rows took 15.3 minutes with the three whole-modulator runs side by side. The steps gather in the 10 ns after each clock edge, where the clock generator's phases follow one another and the switches move their charge. In a 60-cycle run at tt with the extracted first integrator before the breakpoints, 189 of 447 steps a cycle fell after the rising edge of CLK, 202 after the falling edge, and 55 in the remaining 175 ns (run steps). The clock generator's chain of RC sections and sharpening inverters is the next place to cut. CI on a clean clone took 16.8 minutes on 8 cores (26 December 2026), against 25.2 minutes at reltol 1e-4 with the breakpoints the day before.
 
+## Planted faults
+
+Each planted fault is a patch in tests/faults/ that signoff applies to a copy of the project, and whose first lines say that it is a deliberate test bug.
+
+| Fault | Configuration | Caught by |
+|---|---|---|
+| FIA1's NMOS at minimum length (fia1_short_nmos.patch) | signoff/modulator.toml | fia_gain_mid |
+| FIA1's reservoir halves drawn at FIA2's 25.8 um instead of 44.7 um (fia1_small_reservoir.patch) | signoff/modulator.toml | sndr, through the model's FIA1 gain table |
+| The top-plate via of every integrating row left out (missing_top_via.patch) | signoff/integrator1.toml | LVS |
+
+The loop tolerates low FIA gain well, so the model's fault needed a slip that makes the gain collapse with swing. FIA1's inverters at minimum length took the SNDR at ff_hot only to 75.9 dB (run fault1d), FIA1's PMOS alone to 75.4 dB and its NMOS alone to 79.2 dB (runs fault_pmos and fault_nmos), and FIA2's reservoir at one unit capacitor to 77.6 dB (run fault_res2), all above the limit. With the small reservoir FIA1 droops further, and its gain moves with its output, from 21 to 27 dB across the swing at ss_cold and from 15 to 35 dB at ff_hot. A gain that moves with the output folds the shaped quantization noise into the band, and the model reads 59.0 dB at ss_cold and 71.9 dB at ff_hot (run fault_cresdrawn).
+
 ## Open items
 
-`signoff/pending` lists every row that is not met and every part of the specification that is not built yet. The real-number model, its sndr and agreement rows, and the planted fault that moves a model figure belong to the next stage. The design review is kept in doc/design_review.rst, and each design failure met so far has a short note with its cause and fix in doc/notes/, among them the open notes on the layout's systematic offset, the extracted loads, FIA settling at ss_cold and the references applied before the supply.
+`signoff/pending` lists every row that is not met and every part of the specification that is not built yet. Every binding row is met. The one entry left is the stretch row sndr_stretch, which gates nothing and is missed at ff_hot. The design review is kept in doc/design_review.rst, and each design failure met so far has a short note with its cause and fix in doc/notes/, among them the open notes on the layout's systematic offset, the extracted loads, FIA settling at ss_cold, the fia_gain bench's reading after a packet of opposite sign and the references applied before the supply.

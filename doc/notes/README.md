@@ -1,6 +1,6 @@
 # Design notes
 
-Each note records one design failure met while the modulator was built, with its cause and its fix, or says that the fix is still open. The notes on the drawn first integrator (those whose names begin with layout or integrator1-extracted) take their figures from its GDS, through the DRC, LVS and extraction of signoff/integrator1.toml and the fia_gain deck on the extracted block, made on 25 December 2026. Every figure in the other notes comes from a simulation made on the same day, or on 26 December 2026 where the note says so, with the bench that the note names, through `signoff sim` or with the same deck in ngspice by hand, on the schematic with estimated wire loads unless the note says that the run holds the extracted first integrator. The note on the common-mode budget takes its figures from the budget script's hand model. No figure comes from the model, which does not exist yet.
+Each note records one design failure met while the modulator was built, with its cause and its fix, or says that the fix is still open. The notes on the drawn first integrator (those whose names begin with layout or integrator1-extracted) take their figures from its GDS, through the DRC, LVS and extraction of signoff/integrator1.toml and the fia_gain deck on the extracted block, made on 25 December 2026. Every figure in the other notes comes from a simulation made on the same day, or on 26 December 2026 where the note says so, with the bench that the note names, through `signoff sim` or with the same deck in ngspice by hand, on the schematic with estimated wire loads unless the note says that the run holds the extracted first integrator. The note on the common-mode budget takes its figures from the budget script's hand model. The model's figures come from the model bench, in the runs that each note names.
 
 | Note | Status |
 |---|---|
@@ -11,6 +11,7 @@ Each note records one design failure met while the modulator was built, with its
 | comparator-latch-load.md | fixed |
 | comparator-memory-ff-hot.md | fixed |
 | fia-gain-nmos.md | fixed |
+| fia-gain-opposite-packet.md | open |
 | fia-gain-operating-point.md | fixed |
 | fia-settling-ss-cold.md | open |
 | fia-trip-point.md | fixed |

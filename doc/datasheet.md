@@ -1,0 +1,142 @@
+# FIA delta-sigma modulator for IHP SG13G2
+
+This IP is a second-order, single-bit, fully differential switched-capacitor delta-sigma modulator. It samples a differential input at 5.12 MHz and delivers one bit a cycle for a 20 kHz band (oversampling ratio 128) from one 1.2 V supply. Both integrators use a floating inverter amplifier (FIA), a pair of CMOS inverters that run from a cap_cmim reservoir. The reservoir is recharged while its integrator samples and floats while the integrator transfers charge, so the amplifier draws charge only while it integrates and needs no common-mode feedback. Every block is transistor level in the kit's sg13_lv_nmos, sg13_lv_pmos, cap_cmim and rppd devices. The first integrator is drawn, and every figure that involves it comes from its extracted netlist (capacitance only).
+
+The modulator delivers a bitstream. A decimation filter is not part of this IP yet.
+
+## Block diagram
+
+```
+            +-------------+   y1   +-------------+   y2   +------------+          +----------+
+ INP/INN -->| integrator1 |------->| integrator2 |------->| comparator |--------->| sr_latch |--+--> BIT
+            |  Cs1, Cint1 |        | Cs2, Cd2,   |        | strong-arm |          |  NAND    |  |
+            |  FIA1, 6 pF |        | Cint2, Ccm2 |        |  on p1_b   |          +----------+  |
+            +-------------+        | FIA2, 2 pF  |        +------------+                        |
+                  ^                +-------------+                                               |
+                  |  DAC a1              ^  DAC c2                                     D, D_B   |
+                  +----------------------+-----------------------------------------------------+
+ VREFP/VREFN --> vcm_divider --> VCM          CLK --> clock_generator --> p1, p1d, p2, p2d
+```
+
+The loop is
+
+    y1[n]   = y1[n-1] + a1 (x[n] - d[n])
+    y2[n+1] = y2[n] + b2 y1[n] - c2 d[n]
+    d[n+1]  = sign(y2[n+1])
+
+with a1 = 0.2, b2 = 0.5 and c2 = 0.1, which gives a noise transfer function of (1 - z^-1)^2 and a signal transfer function of z^-1. x and y are in units of full scale (FS), where 1 FS is 0.6 V differential.
+
+## Pins
+
+| Pin | Direction | Description |
+|---|---|---|
+| INP, INN | analog input | Differential input, 0.6 V common mode, ±0.3 V on each pin at full scale |
+| VREFP, VREFN | analog input | References, 0.9 V and 0.3 V, which set full scale to ±0.6 V differential |
+| CLK | digital input | Clock, 5.12 MHz, 50 % duty cycle, 0 to VDD |
+| RESET | digital input | Active high. It clears both integrators to the common mode and holds them there |
+| BIT | digital output | The decision, valid from the fall of the internal phase p1 to its next fall. Sample it at the rising edge of CLK |
+| VDD, VSS | supply | 1.2 V nominal |
+
+## Operating conditions
+
+| Parameter | Min | Typical | Max | Unit |
+|---|---|---|---|---|
+| Supply VDD | 1.08 | 1.2 | 1.32 | V |
+| Temperature | -20 | 27 | 85 | °C |
+| Clock frequency | | 5.12 | | MHz |
+| VREFP | | 0.9 | | V |
+| VREFN | | 0.3 | | V |
+| Input common mode | | 0.6 | | V |
+| Input range, differential | -0.6 | | 0.6 | V |
+
+Decouple each reference pin at the board. The benches drive the references through 50 Ohm with 10 nF at the pin. Apply the references after the supply, because a reference applied first forward-biases the wells of the DAC switches (see the design note on references applied before the supply).
+
+## Electrical characteristics
+
+Each figure is the value at the corners tt (1.2 V, 27 °C), ss_cold (ss, 1.08 V, -20 °C) and ff_hot (ff, 1.32 V, 85 °C). The source column says whether the figure comes from the real-number model, from transistors with the first integrator extracted from its layout (the other blocks from their schematics with estimated wire loads), or from an estimate. The run column names the run that made the figure, and the README describes each run.
+
+| Parameter | Condition | ss_cold | tt | ff_hot | Limit | Source | Run |
+|---|---|---|---|---|---|---|---|
+| SNDR | -6 dBFS, 1 kHz, 20 kHz band | 81.7 | 81.7 | 78.3 | at least 74 dB | model | model2 |
+| Peak SNDR | -100 to -3 dBFS sweep | 82.7 | 83.0 | 78.3 | | model | model2 |
+| Dynamic range | 20 kHz band | 88.8 | 88.6 | 86.6 | | model | model2 |
+| Density error | +FS/4 DC, cycles 50 to 449 | 0.50 | 0.75 | 0.75 | at most 2 % FS | extracted | rel_mdc |
+| Model against transistors | +FS/4 DC, density difference | 0 | 0 | 0 | at most 1 % FS | model and extracted | agree_tt, agree_corners |
+| Settling from empty reservoirs | density within 2 % FS | 0 | 0 | 0 | at most 50 cycles | extracted | rel_mdc |
+| Common-mode drift | either integrator | 12.8 | 27.0 | 51.6 | at most 60 mV | extracted | rel_mdc |
+| Power | from VDD, clock generator included | 16.5 | 27.1 | 39.5 | at most 40 uW at tt | extracted | rel_mdc |
+| Input-referred thermal noise | 85 °C, 20 kHz band | 13.3 | 13.6 | 14.1 | at most 25 uV rms | estimate from .noise | sign-off |
+| FIA1 gain, mid-swing | by charge transfer | 33.9 | 36.5 | 34.6 | at least 30 dB | extracted | sign-off |
+| FIA1 gain, ±0.3 V differential | by charge transfer | 37.8 | 36.8 | 33.3 | at least 24 dB | extracted | sign-off |
+| Phase margin of the FIAs | in their integrating networks | 94.6 | 100.3 | 103.1 | at least 60 ° | copies with the drawn block's extracted loads | sign-off |
+| Offset under mismatch, worst of 10 samples | untrimmed | | 0.75 | | at most 2 % FS | extracted | offset |
+
+The thermal noise is an estimate from .noise of the sampling network and of FIA1 in its integrating network, folded and divided by the oversampling ratio, because ngspice has no periodic noise analysis. The fia_gain bench's mid-swing gain reads low at ss_cold, because its packet follows one of opposite sign (see the design note on that reading). The model's own walk reads 37.6 dB there.
+
+The stretch target of 80 dB SNDR is missed at ff_hot (78.3 dB). The model with FIA1's and FIA2's gain tables made ideal reads 80.6 dB there, and with the noise removed 79.9 dB, so FIA1's gain compression at the edges of its swing limits it (see the gain plot below). The stretch target of 86 dB dynamic range is met at every corner.
+
+## Power
+
+At tt the whole modulator draws 27.1 uW from VDD (run rel_mdc). The block benches give the following figures on their own stimuli, so they do not add up to the whole.
+
+| Block | tt (uW) | Bench |
+|---|---|---|
+| FIA1 reservoir recharge | 15.3 | fia_gain |
+| FIA2 reservoir recharge | 4.7 | fia_gain |
+| Clock generator with its estimated switch loads | 12.4 | clock_generator |
+
+## Noise
+
+| Contribution at 85 °C, tt | In band (uV rms) |
+|---|---|
+| Sampling network on p1 (Cs1 and its switches) | 9.2 |
+| FIA1 in its integrating network on p2 | 10.0 |
+| Total | 13.6 |
+
+The model adds the corner's own noise estimate to its input as a seeded Gaussian. It reads 12.4 uV at tt, 11.1 uV at ss_cold and 14.1 uV at ff_hot (85 °C).
+
+## Area
+
+The drawn first integrator measures 153.4 by 177.4 um (27,220 um²). The other blocks are not drawn yet.
+
+![Layout of the first integrator](integrator1_layout.png)
+
+## Plots
+
+The model's output spectrum at -6 dBFS and 1 kHz at tt, with a 65536-sample Blackman-Harris window:
+
+![Model spectrum](model_spectrum.png)
+
+The model's SNDR against input level at the three corners:
+
+![Model SNDR sweep](model_sndr_sweep.png)
+
+FIA1's gain against its differential output, by charge transfer on the extracted first integrator, as the model takes it:
+
+![FIA1 gain](fia1_gain.png)
+
+The DC transfer on transistors at tt, as the density error against the DC input (`make dc_sweep`):
+
+![DC transfer](dc_transfer.png)
+
+scripts/plot_datasheet.py draws the first four plots from a sign-off run and a DC sweep (`make datasheet`), and layout/render.py draws the layout.
+
+## Model
+
+model/modulator.sv is a real-number SystemVerilog model of the loop that Verilator builds (`make model`). It carries each FIA's gain against its own output as a five-point table, the charge that each integrating phase leaves untransferred, the first integrator's input-referred offset, the DAC level from the references, the comparator's offset and hysteresis, and the thermal noise as a seeded Gaussian on the input whose in-band power equals the noise bench's estimate. The model bench characterises every parameter at the corner on transistors, through the same netlists as the other benches, and then runs the model. SNDR comes from the signal and in-band noise powers summed over four noise seeds.
+
+| Parameter | ss_cold | tt | ff_hot | Deck |
+|---|---|---|---|---|
+| FIA1 gain at about -0.43, -0.2, 0, +0.24, +0.46 V (dB) | 35.6, 37.4, 37.6, 37.7, 34.1 | 31.6, 37.2, 37.6, 37.0, 28.8 | 24.5, 35.5, 36.5, 34.2, 21.1 | integrator walk |
+| FIA2 gain at about -0.3, -0.12, 0, +0.17, +0.32 V (dB) | 34.9, 34.3, 34.0, 35.0, 34.7 | 35.5, 36.2, 36.3, 36.1, 35.3 | 33.4, 35.4, 35.6, 35.1, 32.3 | integrator walk |
+| Untransferred share, integrator1 and integrator2 | 1.2e-3, 1.1e-2 | 6.6e-5, 1.3e-3 | 2.1e-5, 5.3e-4 | integrator walk |
+| Integrator1 input-referred offset (FS) | 0.0109 | 0.0120 | 0.0139 | integrator walk |
+| DAC level (FS) | 0.998 | 0.998 | 0.998 | integrator walk |
+| Comparator offset and hysteresis (uV) | 0.5, 1.9 | 0.8, -5.1 | 0.9, -3.0 | comparator ramp |
+| In-band noise (uV rms) | 11.1 | 12.4 | 14.1 | noise |
+
+The comparator's offset and hysteresis are zero within the ramp's resolution of 19 uV. The capacitor ratios a1 = 0.200, b2 = 0.498 and c2 = 0.101 come from the drawn capacitor sizes.
+
+## Using the bitstream
+
+Sample BIT at the rising edge of CLK. A one stands for +1 FS and a zero for -1 FS, so a DC input x (in FS) gives a density of ones of (1 + x) / 2. Hold RESET high for at least two clock cycles after the supply and references are up, and discard the first 50 cycles after its release. The transistor runs cover DC inputs up to ±0.72 FS, where the second integrator stays within its swing, and the model's sweep reaches -3 dBFS, where its SNDR is still at least 76 dB at every corner. A decimation filter, for example a sinc3 filter followed by a half-band stage, must remove the shaped quantization noise above 20 kHz before the band is used.
