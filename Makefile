@@ -47,8 +47,8 @@ layout: setup
 	$(PYTHON) layout/integrator1.py
 
 # Test the project's own code, check the drawn block's own rules, sign off both configurations side by side, then list what is open
-# Give the modulator every job and the drawn block two more, because the drawn block's run ends within about a minute
-# and the six whole-modulator runs with the block and model benches beside them set the wall time
+# Give the modulator one job more than the cores and the drawn block two more, because the drawn block's run ends
+# within about a minute, and the agreement benches start last and set the wall time unless all three start at once
 test: setup layout model
 	@status=0; \
 	$(PYTHON) -m pytest -q tests || status=1; \
@@ -56,7 +56,7 @@ test: setup layout model
 	$(PYTHON) scripts/rule_check.py build/gds/integrator1.gds --cell integrator1 || status=1; \
 	mkdir -p build; \
 	signoff run signoff/integrator1.toml -j 2 > build/integrator1_signoff.log 2>&1 & drawn=$$!; \
-	signoff run $(CONFIG) -j $(JOBS) || status=1; \
+	signoff run $(CONFIG) -j $$(( $(JOBS) + 1 )) || status=1; \
 	wait $$drawn || status=1; \
 	echo "Sign-off of the drawn first integrator:"; \
 	cat build/integrator1_signoff.log; \

@@ -3,6 +3,7 @@
 import os
 import sys
 import time
+from concurrent.futures import ThreadPoolExecutor
 
 import numpy as np
 
@@ -46,16 +47,20 @@ def main():
         raise MeasurementError("SIGNOFF_DIR, SIGNOFF_HEADER and SIGNOFF_NETLIST must be set")
     corner = os.environ.get("SIGNOFF_CORNER", "an unnamed corner")
 
-    # Run the whole modulator on transistors
-    progress(f"whole modulator at +FS/4 on transistors at {corner}")
+    # Run the whole modulator on transistors and characterise the blocks beside it
+    # Characterise in a second ngspice process while the long run goes on, because the characterisation would
+    # otherwise add a minute and a half to the bench
+    progress(f"whole modulator at +FS/4 on transistors at {corner}, and the blocks for the model beside it")
     transistor_folder = os.path.join(folder, "transistors")
-    log = run_deck(transistor_folder, DECK, header, netlist)
+    with ThreadPoolExecutor(max_workers=1) as executor:
+        long_run = executor.submit(run_deck, transistor_folder, DECK, header, netlist)
+        parameters = dict(characterise(os.path.join(folder, "characterise"), header, netlist), seed=SEED)
+        progress(f"characterised after {time.monotonic() - start:.0f} s")
+        log = long_run.result()
     transistor = figures(os.path.join(transistor_folder, "modulator_dc.txt"))
     progress(f"transistor density {transistor['density']:.4f} after {time.monotonic() - start:.0f} s ({log})")
 
-    # Characterise the blocks and run the model
-    progress("characterising the blocks for the model")
-    parameters = dict(characterise(os.path.join(folder, "characterise"), header, netlist), seed=SEED)
+    # Run the model
     write_parameters(os.path.join(folder, "model_parameters.txt"), parameters)
     model_folder = os.path.join(folder, "model_run")
     os.makedirs(model_folder, exist_ok=True)
