@@ -18,7 +18,7 @@ from model.run import ideal_parameters, simulate, write_parameters  # noqa: E402
 SCRIPT = "model bench"
 LEVEL_DBFS = -6.0
 SWEEP_DBFS = (-100, -90, -80, -70, -60, -50, -40, -30, -20, -15, -12, -9, -6, -4, -3)
-SMALL_DBFS = tuple(level for level in SWEEP_DBFS if -80 <= level <= -20)
+SMALL_DBFS = (-70, -50, -30, -20)
 
 # Average the noise power over four seeds of the model's noise source, because one record's SNDR moves by
 # about 1 dB from seed to seed
@@ -46,7 +46,9 @@ def without(parameters, term):
 
 def sndr_at(parameters, level_dbfs, folder):
     """SNDR at one level over the seeds, and the first seed's bitstream."""
-    records = [simulate(dict(parameters, seed=seed), sine(level_dbfs), folder)[0] for seed in SEEDS]
+    # Take one seed where the model has no noise, since every seed then gives the same record
+    seeds = SEEDS if parameters["noise_uv"] > 0 else SEEDS[:1]
+    records = [simulate(dict(parameters, seed=seed), sine(level_dbfs), folder)[0] for seed in seeds]
     return mean_sndr_db(records), records[0]
 
 

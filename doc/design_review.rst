@@ -81,7 +81,7 @@ runs of revision B that each row names, with the first integrator extracted from
      - The sndr row. The model bench runs the integrator walk on both integrators at each corner
        and hands the model a five-point gain table of each FIA. FIA2 reads 32.3 to 36.3 dB over
        its swing, and the model's SNDR at -6 dBFS is 81.7, 81.7 and 78.3 dB at tt, ss_cold and
-       ff_hot (run model2).
+       ff_hot (run model3).
    * - R8
      - The whole-modulator transient takes 14 to 20 minutes, not 10.
      - medium

@@ -3,6 +3,7 @@ import math
 import os
 import subprocess
 import sys
+import tempfile
 from dataclasses import dataclass, field
 from pathlib import Path
 
@@ -157,11 +158,16 @@ def pcell(library, device, **parameters):
     path = PCELL_FOLDER / f"{key}.gds"
     if not path.exists():
         PCELL_FOLDER.mkdir(parents=True, exist_ok=True)
-        environment = dict(os.environ, KLAYOUT_PATH=str(Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2/libs.tech/klayout"))
         print(f"drawing {device} {text}", flush=True)
-        done = subprocess.run(["klayout", "-zz", "-n", "sg13g2", "-r", str(PCELL_SCRIPT), "-rd", f"device={device}",
-                               "-rd", f"parameters={text}", "-rd", f"output={path}"],
-                              env=environment, capture_output=True, text=True)
+
+        # Give each KLayout call its own temporary folder, because the kit's PCell library writes and then deletes a
+        # preprocessed module of fixed name there, and two layout builds at once removed each other's copy
+        with tempfile.TemporaryDirectory(prefix="pcell_") as scratch:
+            environment = dict(os.environ, TMPDIR=scratch,
+                               KLAYOUT_PATH=str(Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2/libs.tech/klayout"))
+            done = subprocess.run(["klayout", "-zz", "-n", "sg13g2", "-r", str(PCELL_SCRIPT), "-rd", f"device={device}",
+                                   "-rd", f"parameters={text}", "-rd", f"output={path}"],
+                                  env=environment, capture_output=True, text=True)
         if done.returncode != 0 or not path.exists():
             raise SystemExit(f"error: KLayout did not draw {device} {text}:\n{done.stdout}{done.stderr}")
     source = gdstk.read_gds(str(path)).cells[0]

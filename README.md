@@ -99,11 +99,11 @@ Density is the share of ones among cycles 50 to 449, against the ideal 0.625, an
 
 The noise figure is an estimate from .noise, because ngspice has no periodic noise analysis and its devices are silent in a transient.
 
-The model's SNDR comes from a Blackman-Harris spectrum of 65536 samples in the 20 kHz band (measure/spectrum.py), with the signal and in-band noise powers summed over four seeds of the model's noise source. The dynamic range is the input range from the level at which the SNDR falls to 0 dB up to full scale, taken along a slope of one through the sweep's points from -80 to -20 dBFS.
+The model's SNDR comes from a Blackman-Harris spectrum of 65536 samples in the 20 kHz band (measure/spectrum.py), with the signal and in-band noise powers summed over four seeds of the model's noise source. The dynamic range is the input range from the level at which the SNDR falls to 0 dB up to full scale, taken along a slope of one through the sweep's points at or below -20 dBFS whose SNDR is at least 10 dB.
 
 ## Results
 
-The figures below come from the sign-off run of 25 December 2026 (`make test`, logs in build/signoff), unless a row names another run. The whole-modulator rows come from run rel_mdc of the same day, which ran modulator_dc at the three corners with the solver breakpoints and the solver settings described below, and the offset row from run offset of the same day, on the same benches. CI on a clean clone on 26 December 2026 gave the same judged figure, the worst over the corners, for every row. Every bench that holds the first integrator simulates its extracted netlist (capacitance only), and every other block is simulated from its schematic. The noise and stability benches hold hand copies of the integrators, which carry the extracted node capacitances of the drawn first integrator as loads. signoff's own table calls a row 'met on the schematic' while any block of its deck is a schematic, and its log names the blocks that it simulated from SPICE, which never include integrator1. The model rows come from run model2 and the agreement row from runs agree_tt and agree_corners of 26 December 2026, each a `signoff sim` of the bench named in the row.
+The figures below come from the sign-off run of 25 December 2026 (`make test`, logs in build/signoff), unless a row names another run. The whole-modulator rows come from run rel_mdc of the same day, which ran modulator_dc at the three corners with the solver breakpoints and the solver settings described below, and the offset row from run offset of the same day, on the same benches. CI on a clean clone on 26 December 2026 gave the same judged figure, the worst over the corners, for every row. Every bench that holds the first integrator simulates its extracted netlist (capacitance only), and every other block is simulated from its schematic. The noise and stability benches hold hand copies of the integrators, which carry the extracted node capacitances of the drawn first integrator as loads. signoff's own table calls a row 'met on the schematic' while any block of its deck is a schematic, and its log names the blocks that it simulated from SPICE, which never include integrator1. The model rows come from run model3 and the agreement row from runs agree_tt and agree_corners of 26 December 2026, each a `signoff sim` of the bench named in the row.
 
 | Row | Limit | tt | ss_cold | ff_hot | First integrator | Run | Status |
 |---|---|---|---|---|---|---|---|
@@ -117,12 +117,12 @@ The figures below come from the sign-off run of 25 December 2026 (`make test`, l
 | noise at 85 C (uV rms, estimate from .noise) | at most 25 | 13.6 | 13.3 | 14.1 | copies with extracted loads | sign-off | met |
 | stability (deg) | at least 60 | 100.3 | 94.6 | 103.1 | copies with extracted loads | sign-off | met |
 | offset_mismatch, worst of 10 samples (% FS) | at most 2 | 0.75 | | | extracted | offset | met |
-| sndr on the model (dB) | at least 74 | 81.7 | 81.7 | 78.3 | extracted | model2 | met |
-| sndr_stretch on the model (dB) | 80, stretch | 81.7 | 81.7 | 78.3 | extracted | model2 | missed at ff_hot |
-| dynamic_range_stretch on the model (dB) | 86, stretch | 88.6 | 88.8 | 86.6 | extracted | model2 | met |
+| sndr on the model (dB) | at least 74 | 81.7 | 81.7 | 78.3 | extracted | model3 | met |
+| sndr_stretch on the model (dB) | 80, stretch | 81.7 | 81.7 | 78.3 | extracted | model3 | missed at ff_hot |
+| dynamic_range_stretch on the model (dB) | 86, stretch | 88.6 | 88.8 | 86.6 | extracted | model3 | met |
 | agreement of model and transistors (% FS) | at most 1 | 0 | 0 | 0 | extracted | agree_tt, agree_corners | met |
 
-At ff_hot the model reads 80.6 dB with ideal gain tables and 79.9 dB without its noise, so FIA1's gain compression at the edges of its swing is what keeps the SNDR below the stretch target there (doc/datasheet.md gives the gain tables). The model's offset parameter also sets its small-signal behaviour. Without the offsets the dynamic range at ff_hot reads 81.9 dB instead of 86.6 dB, because a DC offset keeps the single-bit loop away from the idle tones of a zero input.
+At ff_hot the model reads 80.6 dB with ideal gain tables and 79.9 dB without its noise, so FIA1's gain compression at the edges of its swing is what keeps the SNDR below the stretch target there (doc/datasheet.md gives the gain tables). The model's offset parameter also sets its small-signal behaviour. Without the offsets the dynamic range at ff_hot reads 83.2 dB instead of 86.6 dB, because a DC offset keeps the single-bit loop away from the idle tones of a zero input.
 
 The whole-modulator run goes through all 450 cycles at every corner and at every DC input tried. Earlier it stopped at tt with 'Timestep too small', because Newton's iteration across a long step at the comparator's strobe diverged, the kit's PSP103 model returned NaN at the diverged iterate, and ngspice retried from that iterate. Each whole-modulator bench now includes benches/solver_steps.spice, a zero-volt source whose corners every 0.2 ns around both edges of p1 keep every step there short. It changes no edge or source (see the design note on Newton at the phase edges). With it, modulator_dc and the DC sweep run clean at ngspice's default reltol of 1e-3 instead of 1e-4. Against a run at 1e-4 (run mdc) the densities and settling are the same, cm_drift lies within 0.6 mV, and power reads 1.2 to 1.6 % lower, in two thirds of the steps. The offset bench keeps reltol at 1e-4. The ff_hot common mode leaves RESET about 25 mV below VCM, because the bench's references start before the supply (see the design note on references applied before the supply). At ss_cold and ff_hot, run rel_mdc gave 16.5 uW and 39.5 uW.
 

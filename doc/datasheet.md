@@ -57,9 +57,9 @@ Each figure is the value at the corners tt (1.2 V, 27 °C), ss_cold (ss, 1.08 V,
 
 | Parameter | Condition | ss_cold | tt | ff_hot | Limit | Source | Run |
 |---|---|---|---|---|---|---|---|
-| SNDR | -6 dBFS, 1 kHz, 20 kHz band | 81.7 | 81.7 | 78.3 | at least 74 dB | model | model2 |
-| Peak SNDR | -100 to -3 dBFS sweep | 82.7 | 83.0 | 78.3 | | model | model2 |
-| Dynamic range | 20 kHz band | 88.8 | 88.6 | 86.6 | | model | model2 |
+| SNDR | -6 dBFS, 1 kHz, 20 kHz band | 81.7 | 81.7 | 78.3 | at least 74 dB | model | model3 |
+| Peak SNDR | -100 to -3 dBFS sweep | 82.7 | 83.0 | 78.3 | | model | model3 |
+| Dynamic range | 20 kHz band | 88.8 | 88.6 | 86.6 | | model | model3 |
 | Density error | +FS/4 DC, cycles 50 to 449 | 0.50 | 0.75 | 0.75 | at most 2 % FS | extracted | rel_mdc |
 | Model against transistors | +FS/4 DC, density difference | 0 | 0 | 0 | at most 1 % FS | model and extracted | agree_tt, agree_corners |
 | Settling from empty reservoirs | density within 2 % FS | 0 | 0 | 0 | at most 50 cycles | extracted | rel_mdc |

@@ -20,6 +20,7 @@ Each note records one design failure met while the modulator was built, with its
 | integrator1-layout-offset.md | open |
 | layout-bar-short.md | fixed |
 | layout-minimum-area.md | fixed |
+| layout-pcell-temp-race.md | fixed |
 | layout-tap-vias.md | fixed |
 | meas-card-double-run.md | fixed |
 | meas-output-read-as-figure.md | fixed |
