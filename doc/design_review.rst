@@ -135,4 +135,6 @@ runs of revision B that each row names, with the first integrator extracted from
        The solver breakpoints that let the run complete at every input raised it to 620 to 655
        steps a cycle at reltol 1e-4 (run mdc), and the default reltol, clean once the breakpoints
        were in, brings it to 401 to 430 (run rel_mdc). CI on a clean clone then took
-       16.8 minutes on 8 cores, with the modulator's rows at 15.3 minutes.
+       16.8 minutes on 8 cores, with the modulator's rows at 15.3 minutes. With the six
+       whole-modulator runs (modulator_dc and agreement at three corners) and the model bench,
+       it took 25.8 minutes (commit ba3208d).
