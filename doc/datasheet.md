@@ -9,7 +9,7 @@ The modulator delivers a bitstream. A decimation filter is not part of this IP y
 ```
             +-------------+   y1   +-------------+   y2   +------------+          +----------+
  INP/INN -->| integrator1 |------->| integrator2 |------->| comparator |--------->| sr_latch |--+--> BIT
-            |  Cs1, Cint1 |        | Cs2, Cd2,   |        | strong-arm |          |  NAND    |  |
+            |  Cs1, Cint1 |        | Cs2, Cd2,   |        | strong-arm |          |  NAND    | |
             |  FIA1, 6 pF |        | Cint2, Ccm2 |        |  on p1_b   |          +----------+  |
             +-------------+        | FIA2, 2 pF  |        +------------+                        |
                   ^                +-------------+                                               |
@@ -53,21 +53,21 @@ Decouple each reference pin at the board. The benches drive the references throu
 
 ## Electrical characteristics
 
-Each figure is the value at the corners tt (1.2 V, 27 °C), ss_cold (ss, 1.08 V, -20 °C) and ff_hot (ff, 1.32 V, 85 °C). The source column says whether the figure comes from the real-number model, from transistors with the first integrator extracted from its layout (the other blocks from their schematics with estimated wire loads), or from an estimate. The run column names the run that made the figure, and the README describes each run.
+Typical is the value at tt (1.2 V, 27 °C), and min and max are taken over tt, ss_cold (ss, 1.08 V, -20 °C) and ff_hot (ff, 1.32 V, 85 °C). The README's table of results gives each corner's value of the rows. The source column says whether the figure comes from the real-number model, from transistors with the first integrator extracted from its layout (the other blocks from their schematics with estimated wire loads), or from an estimate. The run column names the run that made the figure, and the README describes each run.
 
-| Parameter | Condition | ss_cold | tt | ff_hot | Limit | Source | Run |
+| Parameter | Condition | Min | Typical | Max | Limit | Source | Run |
 |---|---|---|---|---|---|---|---|
-| SNDR | -6 dBFS, 1 kHz, 20 kHz band | 81.7 | 81.7 | 78.3 | at least 74 dB | model | model3 |
-| Peak SNDR | -100 to -3 dBFS sweep | 82.7 | 83.0 | 78.3 | | model | model3 |
-| Dynamic range | 20 kHz band | 88.8 | 88.6 | 86.6 | | model | model3 |
+| SNDR | -6 dBFS, 1 kHz, 20 kHz band | 78.3 | 81.7 | 81.7 | at least 74 dB | model | model3 |
+| Peak SNDR | -100 to -3 dBFS sweep | 78.3 | 83.0 | 83.0 | | model | model3 |
+| Dynamic range | 20 kHz band | 86.6 | 88.6 | 88.8 | | model | model3 |
 | Density error | +FS/4 DC, cycles 50 to 449 | 0.50 | 0.75 | 0.75 | at most 2 % FS | extracted | rel_mdc |
 | Model against transistors | +FS/4 DC, density difference | 0 | 0 | 0 | at most 1 % FS | model and extracted | agree_tt, agree_corners |
 | Settling from empty reservoirs | density within 2 % FS | 0 | 0 | 0 | at most 50 cycles | extracted | rel_mdc |
 | Common-mode drift | either integrator | 12.8 | 27.0 | 51.6 | at most 60 mV | extracted | rel_mdc |
 | Power | from VDD, clock generator included | 16.5 | 27.1 | 39.5 | at most 40 uW at tt | extracted | rel_mdc |
 | Input-referred thermal noise | 85 °C, 20 kHz band | 13.3 | 13.6 | 14.1 | at most 25 uV rms | estimate from .noise | sign-off |
-| FIA1 gain, mid-swing | by charge transfer | 33.9 | 36.5 | 34.6 | at least 30 dB | extracted | sign-off |
-| FIA1 gain, ±0.3 V differential | by charge transfer | 37.8 | 36.8 | 33.3 | at least 24 dB | extracted | sign-off |
+| FIA1 gain, mid-swing | by charge transfer | 33.9 | 36.5 | 36.5 | at least 30 dB | extracted | sign-off |
+| FIA1 gain, ±0.3 V differential | by charge transfer | 33.3 | 36.8 | 37.8 | at least 24 dB | extracted | sign-off |
 | Phase margin of the FIAs | in their integrating networks | 94.6 | 100.3 | 103.1 | at least 60 ° | copies with the drawn block's extracted loads | sign-off |
 | Offset under mismatch, worst of 10 samples | untrimmed | | 0.75 | | at most 2 % FS | extracted | offset |
 
