@@ -11,9 +11,8 @@ ROOT = os.path.join(os.path.dirname(os.path.abspath(__file__)), "..")
 sys.path.insert(0, ROOT)
 sys.path.insert(0, os.path.join(ROOT, "benches"))
 
-from characterise import characterise, run_deck  # noqa: E402
+from characterise import characterise, run_deck, signoff_paths  # noqa: E402
 from measure.bitstream import FIRST_CYCLE, IDEAL_DENSITY, LAST_CYCLE, density  # noqa: E402
-from measure.waveforms import MeasurementError  # noqa: E402
 from model.run import simulate, write_parameters  # noqa: E402
 from modulator_dc_post import figures  # noqa: E402
 
@@ -40,11 +39,7 @@ def model_density(parameters, folder):
 
 def main():
     start = time.monotonic()
-    folder = os.environ.get("SIGNOFF_DIR")
-    header = os.environ.get("SIGNOFF_HEADER")
-    netlist = os.environ.get("SIGNOFF_NETLIST")
-    if not (folder and header and netlist):
-        raise MeasurementError("SIGNOFF_DIR, SIGNOFF_HEADER and SIGNOFF_NETLIST must be set")
+    folder, header, netlist = signoff_paths()
     corner = os.environ.get("SIGNOFF_CORNER", "an unnamed corner")
 
     # Run the whole modulator on transistors and characterise the blocks beside it

@@ -11,6 +11,11 @@ import time
 import numpy as np
 
 ROOT = os.path.normpath(os.path.join(os.path.dirname(os.path.abspath(__file__)), ".."))
+sys.path.insert(0, os.path.join(ROOT, "design"))
+
+from budget import mim_capacitance, size, subcircuit  # noqa: E402
+from simulator import SimulationError  # noqa: E402
+
 MODEL_DECKS = os.path.join(ROOT, "benches", "model")
 
 FULL_SCALE_V = 0.6
@@ -47,11 +52,6 @@ LEVEL_TOLERANCE_V = 0.15
 OFFSET_PACKETS = (3, 4, 5, 6)
 SECOND_TIME_PACKETS = (4, 5, 6, 7)
 
-# Capacitor ratios from the schematics
-# Take cap_cmim's typical area and fringe capacitance from the kit's model, 1.5 fF/um2 and 40 aF/um
-AREA_F_PER_UM2 = 1.5e-15
-FRINGE_F_PER_UM = 40e-18
-SUFFIXES = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15}
 
 # Sane ranges of the parameters
 RANGES = {
@@ -73,6 +73,15 @@ ECHO = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=(.*)$")
 
 class CharacterisationError(Exception):
     """A deck, log or table that cannot give the parameter asked for."""
+
+
+def signoff_paths():
+    """Run folder, corner header and cell netlist that signoff gives a command bench."""
+    names = ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST")
+    missing = [name for name in names if not os.environ.get(name)]
+    if missing:
+        raise CharacterisationError(f"{', '.join(missing)} not set, so run this bench through signoff")
+    return tuple(os.environ[name] for name in names)
 
 
 def progress(text):
@@ -316,51 +325,24 @@ def trip_points(levels, decisions):
 def capacitances(path, cell):
     """Capacitance of the cap_cmim devices of one subcircuit, summed over each pair of nodes."""
     try:
-        with open(path) as handle:
-            lines = handle.read().splitlines()
-    except OSError as error:
-        raise CharacterisationError(f"cannot read {path}: {error.strerror}") from error
-
-    # Join continuation lines, then read the devices between .subckt cell and .ends
-    joined = []
-    for line in lines:
-        if line.startswith("+") and joined:
-            joined[-1] += " " + line[1:]
-        else:
-            joined.append(line)
-    inside, found, pairs = False, False, {}
-    for line in joined:
-        words = line.split()
-        if not words or words[0].startswith("*"):
-            continue
-        if words[0].lower() == ".subckt":
-            inside = words[1] == cell
-            found = found or inside
-        elif words[0].lower() == ".ends":
-            inside = False
-        elif inside and len(words) >= 4 and words[3] == "cap_cmim":
-            size = dict(word.lower().split("=", 1) for word in words[4:] if "=" in word)
-            width, length = spice_number(size.get("w", "")) * 1e6, spice_number(size.get("l", "")) * 1e6
-            value = AREA_F_PER_UM2 * width * length + FRINGE_F_PER_UM * 2 * (width + length)
-            key = frozenset((words[1].upper(), words[2].upper()))
+        found = subcircuit(path, cell)
+        pairs = {}
+        for instance in found["instances"]:
+            if instance["model"] != "cap_cmim":
+                continue
+            value = mim_capacitance(1e6 * size(instance, "w", found["params"]),
+                                    1e6 * size(instance, "l", found["params"]))
+            key = frozenset(instance["nodes"])
             pairs[key] = pairs.get(key, 0.0) + value
-    if not found:
-        raise CharacterisationError(f"{path} holds no subcircuit {cell}")
+    except SimulationError as error:
+        raise CharacterisationError(str(error)) from error
     return pairs
-
-
-def spice_number(text):
-    """A SPICE number such as 12.9u."""
-    match = re.fullmatch(r"([-+]?[0-9.]+(?:e[-+]?[0-9]+)?)(t|g|meg|k|m|u|n|p|f)?[a-z]*", text.strip().lower())
-    if not match:
-        raise CharacterisationError(f"'{text}' is not a SPICE number")
-    return float(match.group(1)) * SUFFIXES.get(match.group(2), 1.0)
 
 
 def ratio(pairs, numerator, denominator, source):
     """Ratio of the capacitance between two pairs of nodes, the same on both sides."""
     values = []
-    for side in ("P", "N"):
+    for side in ("p", "n"):
         top = pairs.get(frozenset(node + side for node in numerator))
         bottom = pairs.get(frozenset(node + side for node in denominator))
         if top is None or bottom is None:
@@ -378,9 +360,9 @@ def coefficients():
     pairs1 = capacitances(first, "integrator1")
     pairs2 = capacitances(second, "integrator2")
     return {
-        "a1": ratio(pairs1, ("TOP", "BOT"), ("SUM", "OUT"), first),
-        "b2": ratio(pairs2, ("TOP", "BOT"), ("SUM", "OUT"), second),
-        "c2": ratio(pairs2, ("TOP", "DAC"), ("SUM", "OUT"), second),
+        "a1": ratio(pairs1, ("top", "bot"), ("sum", "out"), first),
+        "b2": ratio(pairs2, ("top", "bot"), ("sum", "out"), second),
+        "c2": ratio(pairs2, ("top", "dac"), ("sum", "out"), second),
     }
 
 
@@ -547,25 +529,3 @@ def characterise(folder, header, netlist):
     write_parameters(os.path.join(folder, "parameters.txt"), groups)
     progress(f"wrote {os.path.join(folder, 'parameters.txt')}")
     return {name: values[name] for _, names, _ in groups for name in names}
-
-
-def main():
-    missing = [name for name in ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST") if not os.environ.get(name)]
-    if missing:
-        print(f"characterise: {', '.join(missing)} not set", file=sys.stderr)
-        return 1
-    start = time.monotonic()
-    try:
-        parameters = characterise(os.environ["SIGNOFF_DIR"], os.environ["SIGNOFF_HEADER"],
-                                  os.environ["SIGNOFF_NETLIST"])
-    except CharacterisationError as error:
-        print(f"characterise: {error}", file=sys.stderr)
-        return 1
-    for name, value in parameters.items():
-        print(f"{name} = {value:.6g}")
-    progress(f"done in {time.monotonic() - start:.1f} s")
-    return 0
-
-
-if __name__ == "__main__":
-    sys.exit(main())

@@ -4,16 +4,15 @@ import os
 import sys
 import time
 
-import numpy as np
-
 ROOT = os.path.join(os.path.dirname(os.path.abspath(__file__)), "..")
 sys.path.insert(0, ROOT)
 sys.path.insert(0, os.path.join(ROOT, "benches"))
+sys.path.insert(0, os.path.join(ROOT, "design"))
 
-from characterise import characterise  # noqa: E402
+from characterise import characterise, signoff_paths  # noqa: E402
 from measure.spectrum import dynamic_range_db, mean_sndr_db, sine, spectrum_dbfs  # noqa: E402
-from measure.waveforms import MeasurementError  # noqa: E402
 from model.run import ideal_parameters, simulate, write_parameters  # noqa: E402
+from simulator import write_csv  # noqa: E402
 
 SCRIPT = "model bench"
 LEVEL_DBFS = -6.0
@@ -58,21 +57,9 @@ def sweep(parameters, folder, levels=SWEEP_DBFS):
     return sndrs, dynamic_range_db(levels, sndrs)
 
 
-def write_table(path, columns):
-    names = list(columns)
-    with open(path, "w") as handle:
-        handle.write(",".join(names) + "\n")
-        for row in zip(*columns.values()):
-            handle.write(",".join(f"{value:.6g}" for value in row) + "\n")
-
-
 def main():
     start = time.monotonic()
-    folder = os.environ.get("SIGNOFF_DIR")
-    header = os.environ.get("SIGNOFF_HEADER")
-    netlist = os.environ.get("SIGNOFF_NETLIST")
-    if not (folder and header and netlist):
-        raise MeasurementError("SIGNOFF_DIR, SIGNOFF_HEADER and SIGNOFF_NETLIST must be set")
+    folder, header, netlist = signoff_paths()
 
     # Characterise the blocks on transistors
     progress(f"characterising the blocks at {os.environ.get('SIGNOFF_CORNER', 'an unnamed corner')}")
@@ -86,9 +73,9 @@ def main():
     sndr, bits = sndr_at(parameters, LEVEL_DBFS, run_folder)
     progress(f"SNDR {sndr:.2f} dB at {LEVEL_DBFS:g} dBFS")
     frequency, level = spectrum_dbfs(bits)
-    write_table(os.path.join(folder, "spectrum.csv"), {"frequency_hz": frequency, "level_dbfs": level})
+    write_csv(os.path.join(folder, "spectrum.csv"), {"frequency_hz": frequency, "level_dbfs": level})
     sndrs, dynamic_range = sweep(parameters, run_folder)
-    write_table(os.path.join(folder, "sweep.csv"), {"level_dbfs": SWEEP_DBFS, "sndr_db": sndrs})
+    write_csv(os.path.join(folder, "sweep.csv"), {"level_dbfs": SWEEP_DBFS, "sndr_db": sndrs})
     progress(f"dynamic range {dynamic_range:.2f} dB from {len(SWEEP_DBFS)} levels")
 
     # Remove each error term in turn

@@ -1,7 +1,6 @@
 """Datasheet plots"""
 
 import argparse
-import csv
 import os
 import sys
 
@@ -9,14 +8,14 @@ import matplotlib
 
 matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
-import numpy as np  # noqa: E402
 
 ROOT = os.path.join(os.path.dirname(os.path.abspath(__file__)), "..")
 sys.path.insert(0, ROOT)
+sys.path.insert(0, os.path.join(ROOT, "design"))
 
 from measure.spectrum import BAND  # noqa: E402
-from measure.waveforms import MeasurementError  # noqa: E402
 from model.run import ModelError, read_parameters  # noqa: E402
+from simulator import SimulationError, read_csv  # noqa: E402
 
 CORNERS = ("tt", "ss_cold", "ff_hot")
 FULL_SCALE_V = 0.6
@@ -27,24 +26,6 @@ def progress(text):
     print(f"plot_datasheet: {text}", flush=True)
 
 
-def read_columns(path):
-    """Numeric columns of a CSV file with a header line."""
-    try:
-        with open(path, newline="") as handle:
-            rows = list(csv.DictReader(handle))
-    except OSError as error:
-        raise MeasurementError(f"cannot read {path}: {error.strerror}") from error
-    if not rows:
-        raise MeasurementError(f"{path} holds no rows")
-    columns = {}
-    for name in rows[0]:
-        try:
-            columns[name] = np.array([float(row[name]) for row in rows])
-        except (TypeError, ValueError):
-            columns[name] = [row[name] for row in rows]
-    return columns
-
-
 def save(figure, path):
     figure.tight_layout()
     figure.savefig(path, dpi=110)
@@ -53,7 +34,7 @@ def save(figure, path):
 
 
 def spectrum(runs, output, run_name):
-    columns = read_columns(os.path.join(runs, "model", "tt", "spectrum.csv"))
+    columns = read_csv(os.path.join(runs, "model", "tt", "spectrum.csv"))
     figure, axis = plt.subplots(figsize=SIZE)
     axis.semilogx(columns["frequency_hz"][1:], columns["level_dbfs"][1:], linewidth=0.6)
     axis.axvline(BAND, color="grey", linestyle="--", linewidth=0.8)
@@ -69,7 +50,7 @@ def spectrum(runs, output, run_name):
 def sweep(runs, output, run_name):
     figure, axis = plt.subplots(figsize=SIZE)
     for corner in CORNERS:
-        columns = read_columns(os.path.join(runs, "model", corner, "sweep.csv"))
+        columns = read_csv(os.path.join(runs, "model", corner, "sweep.csv"))
         axis.plot(columns["level_dbfs"], columns["sndr_db"], marker="o", markersize=3, label=corner)
     axis.axhline(74, color="grey", linestyle="--", linewidth=0.8)
     axis.set_xlabel("input level (dBFS)")
@@ -98,7 +79,7 @@ def gain(runs, output, run_name):
 
 
 def dc_transfer(table, output, run_name):
-    columns = read_columns(table)
+    columns = read_csv(table)
     figure, axis = plt.subplots(figsize=SIZE)
     signed = 100 * (columns["density"] - columns["ideal_density"])
     axis.plot(columns["input_fs"], signed, marker="o")
@@ -128,7 +109,7 @@ def main():
         sweep(arguments.runs, arguments.output, arguments.run_name)
         gain(arguments.runs, arguments.output, arguments.run_name)
         dc_transfer(arguments.dc_sweep, arguments.output, arguments.dc_run_name)
-    except (MeasurementError, ModelError, OSError, KeyError) as error:
+    except (SimulationError, ModelError, OSError, KeyError) as error:
         print(f"plot_datasheet: FAILED: {error}", file=sys.stderr)
         return 1
     return 0

@@ -2,7 +2,6 @@
 
 import math
 import os
-import subprocess
 import sys
 
 import numpy as np
@@ -262,13 +261,15 @@ def test_failing_ngspice_names_deck_and_tail(tmp_path, monkeypatch):
     assert (folder / "integrator_walk.sp").read_text().splitlines()[1] == ".include /corner/header.spice"
 
 
-def test_script_fails_without_its_environment():
-    environment = {name: value for name, value in os.environ.items() if not name.startswith("SIGNOFF_")}
-    result = subprocess.run([sys.executable, os.path.join(ROOT, "benches", "characterise.py")],
-                            env=environment, capture_output=True, text=True)
-    assert result.returncode != 0
-    assert "SIGNOFF_DIR, SIGNOFF_HEADER, SIGNOFF_NETLIST not set" in result.stderr
-    assert result.stdout == ""
+def test_bench_fails_without_its_environment(monkeypatch):
+    for name in ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST"):
+        monkeypatch.delenv(name, raising=False)
+    monkeypatch.setenv("SIGNOFF_DIR", "/run")
+    with pytest.raises(CharacterisationError, match="SIGNOFF_HEADER, SIGNOFF_NETLIST not set"):
+        characterise.signoff_paths()
+    monkeypatch.setenv("SIGNOFF_HEADER", "/run/header.spice")
+    monkeypatch.setenv("SIGNOFF_NETLIST", "/run/cells.spice")
+    assert characterise.signoff_paths() == ("/run", "/run/header.spice", "/run/cells.spice")
 
 
 # Capacitor ratios
@@ -278,10 +279,3 @@ def test_coefficients_from_the_schematics():
     assert values["a1"] == pytest.approx(0.2, rel=1e-12)
     assert values["b2"] == pytest.approx(0.5, abs=0.005)
     assert values["c2"] == pytest.approx(0.1, abs=0.001)
-
-
-def test_spice_numbers():
-    assert characterise.spice_number("12.9u") == pytest.approx(12.9e-6)
-    assert characterise.spice_number("2MEG") == pytest.approx(2e6)
-    with pytest.raises(CharacterisationError, match="not a SPICE number"):
-        characterise.spice_number("w")

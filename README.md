@@ -122,7 +122,7 @@ The figures below come from the sign-off run of 25 December 2026 (`make test`, l
 | dynamic_range_stretch on the model (dB) | 86, stretch | 88.6 | 88.8 | 86.6 | extracted | model3 | met |
 | agreement of model and transistors (% FS) | at most 1 | 0 | 0 | 0 | extracted | agree_tt, agree_corners | met |
 
-At ff_hot the model reads 80.6 dB with ideal gain tables and 79.9 dB without its noise, so FIA1's gain compression at the edges of its swing is what keeps the SNDR below the stretch target there (doc/datasheet.md gives the gain tables). The model's offset parameter also sets its small-signal behaviour. Without the offsets the dynamic range at ff_hot reads 83.2 dB instead of 86.6 dB, because a DC offset keeps the single-bit loop away from the idle tones of a zero input.
+At ff_hot the model reads 80.6 dB with ideal gain tables and 79.9 dB without its noise (run model3), so FIA1's gain compression at the edges of its swing is what keeps the SNDR below the stretch target there (doc/datasheet.md gives the gain tables). The model's offset parameter also sets its small-signal behaviour. Without the offsets the dynamic range at ff_hot reads 83.2 dB instead of 86.6 dB, because a DC offset keeps the single-bit loop away from the idle tones of a zero input.
 
 The whole-modulator run goes through all 450 cycles at every corner and at every DC input tried. Earlier it stopped at tt with 'Timestep too small', because Newton's iteration across a long step at the comparator's strobe diverged, the kit's PSP103 model returned NaN at the diverged iterate, and ngspice retried from that iterate. Each whole-modulator bench now includes benches/solver_steps.spice, a zero-volt source whose corners every 0.2 ns around both edges of p1 keep every step there short. It changes no edge or source (see the design note on Newton at the phase edges). With it, modulator_dc and the DC sweep run clean at ngspice's default reltol of 1e-3 instead of 1e-4. Against a run at 1e-4 (run mdc) the densities and settling are the same, cm_drift lies within 0.6 mV, and power reads 1.2 to 1.6 % lower, in two thirds of the steps. The offset bench keeps reltol at 1e-4. The ff_hot common mode leaves RESET about 25 mV below VCM, because the bench's references start before the supply (see the design note on references applied before the supply). At ss_cold and ff_hot, run rel_mdc gave 16.5 uW and 39.5 uW.
 
@@ -188,7 +188,7 @@ Each planted fault is a patch in tests/faults/ that signoff applies to a copy of
 | FIA1's reservoir halves drawn at FIA2's 25.8 um instead of 44.7 um (fia1_small_reservoir.patch) | signoff/modulator.toml | sndr, through the model's FIA1 gain table |
 | The top-plate via of every integrating row left out (missing_top_via.patch) | signoff/integrator1.toml | LVS |
 
-The loop tolerates low FIA gain well, so the model's fault needed a slip that makes the gain collapse with swing. FIA1's inverters at minimum length took the SNDR at ff_hot only to 75.9 dB (run fault1d), FIA1's PMOS alone to 75.4 dB and its NMOS alone to 79.2 dB (runs fault_pmos and fault_nmos), and FIA2's reservoir at one unit capacitor to 77.6 dB (run fault_res2), all above the limit. With the small reservoir FIA1 droops further, and its gain moves with its output, from 21 to 27 dB across the swing at ss_cold and from 15 to 35 dB at ff_hot. A gain that moves with the output folds the shaped quantization noise into the band, and the model reads 59.0 dB at ss_cold and 71.9 dB at ff_hot (run fault_cresdrawn).
+The loop tolerates low FIA gain well, so the model's fault needed a slip that makes the gain collapse with swing (see the design note on the choice of the model fault). Each figure below is the model's SNDR in a run of the model bench on a patched copy, characterised on the first integrator extracted from the copy's layout. FIA1's inverters at minimum length took the SNDR at ff_hot only to 75.9 dB (run fault1d), FIA1's PMOS alone to 75.4 dB and its NMOS alone to 79.2 dB (runs fault_pmos and fault_nmos), and FIA2's reservoir at one unit capacitor to 77.6 dB (run fault_res2), all above the limit. With the small reservoir FIA1 droops further, and its gain moves with its output, from 21 to 27 dB across the swing at ss_cold and from 15 to 35 dB at ff_hot. A gain that moves with the output folds the shaped quantization noise into the band, and the model reads 59.0 dB at ss_cold and 71.9 dB at ff_hot (run fault_cresdrawn).
 
 ## Open items
 

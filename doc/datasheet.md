@@ -53,7 +53,7 @@ Decouple each reference pin at the board. The benches drive the references throu
 
 ## Electrical characteristics
 
-Typical is the value at tt (1.2 V, 27 °C), and min and max are taken over tt, ss_cold (ss, 1.08 V, -20 °C) and ff_hot (ff, 1.32 V, 85 °C). The README's table of results gives each corner's value of the rows. The source column says whether the figure comes from the real-number model, from transistors with the first integrator extracted from its layout (the other blocks from their schematics with estimated wire loads), or from an estimate. The run column names the run that made the figure, and the README describes each run.
+Typical is the value at tt (1.2 V, 27 °C), and min and max are taken over tt, ss_cold (ss, 1.08 V, -20 °C) and ff_hot (ff, 1.32 V, 85 °C). The README's table of results gives each corner's value of the rows. The source column says whether the figure comes from the real-number model, from transistors with the first integrator extracted from its layout (the other blocks from their schematics with estimated wire loads), or from an estimate. The run column names the run that made the figure, and the README describes each run. The sign-off run is `make test` of 25 December 2026, whose judged figures CI on a clean clone repeated on 26 December 2026 (commit ba3208d).
 
 | Parameter | Condition | Min | Typical | Max | Limit | Source | Run |
 |---|---|---|---|---|---|---|---|
@@ -71,21 +71,23 @@ Typical is the value at tt (1.2 V, 27 °C), and min and max are taken over tt, s
 | Phase margin of the FIAs | in their integrating networks | 94.6 | 100.3 | 103.1 | at least 60 ° | copies with the drawn block's extracted loads | sign-off |
 | Offset under mismatch, worst of 10 samples | untrimmed | | 0.75 | | at most 2 % FS | extracted | offset |
 
-The thermal noise is an estimate from .noise of the sampling network and of FIA1 in its integrating network, folded and divided by the oversampling ratio, because ngspice has no periodic noise analysis. The fia_gain bench's mid-swing gain reads low at ss_cold, because its packet follows one of opposite sign (see the design note on that reading). The model's own walk reads 37.6 dB there.
+The thermal noise is an estimate from .noise of the sampling network and of FIA1 in its integrating network, folded and divided by the oversampling ratio, because ngspice has no periodic noise analysis. The fia_gain bench's mid-swing gain reads low at ss_cold, because its packet follows one of opposite sign (see the design note on that reading). The model's own walk reads 37.6 dB there (run model3, extracted).
 
-The stretch target of 80 dB SNDR is missed at ff_hot (78.3 dB). The model with FIA1's and FIA2's gain tables made ideal reads 80.6 dB there, and with the noise removed 79.9 dB, so FIA1's gain compression at the edges of its swing limits it (see the gain plot below). The stretch target of 86 dB dynamic range is met at every corner.
+The stretch target of 80 dB SNDR is missed at ff_hot (78.3 dB, model, run model3). The model with FIA1's and FIA2's gain tables made ideal reads 80.6 dB there, and with the noise removed 79.9 dB, so FIA1's gain compression at the edges of its swing limits it (see the gain plot below). The stretch target of 86 dB dynamic range is met at every corner.
 
 ## Power
 
-At tt the whole modulator draws 27.1 uW from VDD (run rel_mdc). The block benches give the following figures on their own stimuli, so they do not add up to the whole.
+At tt the whole modulator draws 27.1 uW from VDD (run rel_mdc, extracted first integrator). The block benches give the following figures on their own stimuli, so they do not add up to the whole.
 
-| Block | tt (uW) | Bench |
-|---|---|---|
-| FIA1 reservoir recharge | 15.3 | fia_gain |
-| FIA2 reservoir recharge | 4.7 | fia_gain |
-| Clock generator with its estimated switch loads | 12.4 | clock_generator |
+| Block | tt (uW) | Bench | Source | Run |
+|---|---|---|---|---|
+| FIA1 reservoir recharge | 15.3 | fia_gain | extracted first integrator | blk_fia_gain |
+| FIA2 reservoir recharge | 4.7 | fia_gain | schematic | blk_fia_gain |
+| Clock generator with its estimated switch loads | 12.4 | clock_generator | schematic | blk_clock_generator |
 
 ## Noise
+
+The noise bench's estimate from .noise at 85 °C and tt, on its copies of the integrators with the drawn block's extracted loads, in the sign-off run:
 
 | Contribution at 85 °C, tt | In band (uV rms) |
 |---|---|
@@ -93,11 +95,11 @@ At tt the whole modulator draws 27.1 uW from VDD (run rel_mdc). The block benche
 | FIA1 in its integrating network on p2 | 10.0 |
 | Total | 13.6 |
 
-The model adds the corner's own noise estimate to its input as a seeded Gaussian. It reads 12.4 uV at tt, 11.1 uV at ss_cold and 14.1 uV at ff_hot (85 °C).
+The model adds the corner's own noise estimate to its input as a seeded Gaussian. It reads 12.4 uV at tt, 11.1 uV at ss_cold and 14.1 uV at ff_hot (85 °C) in run model3.
 
 ## Area
 
-The drawn first integrator measures 153.4 by 177.4 um (27,220 um²). The other blocks are not drawn yet.
+The drawn first integrator measures 153.4 by 177.4 um (27,220 um², drawn layout, sign-off run). The other blocks are not drawn yet.
 
 ![Layout of the first integrator](integrator1_layout.png)
 
@@ -123,7 +125,7 @@ scripts/plot_datasheet.py draws the first four plots from a sign-off run and a D
 
 ## Model
 
-model/modulator.sv is a real-number SystemVerilog model of the loop that Verilator builds (`make model`). It carries each FIA's gain against its own output as a five-point table, the charge that each integrating phase leaves untransferred, the first integrator's input-referred offset, the DAC level from the references, the comparator's offset and hysteresis, and the thermal noise as a seeded Gaussian on the input whose in-band power equals the noise bench's estimate. The model bench characterises every parameter at the corner on transistors, through the same netlists as the other benches, and then runs the model. SNDR comes from the signal and in-band noise powers summed over four noise seeds.
+model/modulator.sv is a real-number SystemVerilog model of the loop that Verilator builds (`make model`). It carries each FIA's gain against its own output as a five-point table, the charge that each integrating phase leaves untransferred, the first integrator's input-referred offset, the DAC level from the references, the comparator's offset and hysteresis, and the thermal noise as a seeded Gaussian on the input whose in-band power equals the noise bench's estimate. The model bench characterises every parameter at the corner on transistors, through the same netlists as the other benches, and then runs the model. SNDR comes from the signal and in-band noise powers summed over four noise seeds. The table gives the parameters of run model3, characterised on the extracted first integrator and the schematics of the other blocks.
 
 | Parameter | ss_cold | tt | ff_hot | Deck |
 |---|---|---|---|---|

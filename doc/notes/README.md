@@ -7,12 +7,14 @@ Each note records one design failure met while the modulator was built, with its
 | bench-dc-path.md | fixed |
 | budget-common-mode-sizes.md | fixed |
 | budget-fia2-settling.md | fixed |
+| ci-agreement-order.md | fixed |
 | clock-delay-too-long.md | fixed |
+| comparator-bench-dac-drift.md | open |
 | comparator-latch-load.md | fixed |
 | comparator-memory-ff-hot.md | fixed |
 | fia-gain-nmos.md | fixed |
-| fia-gain-opposite-packet.md | open |
 | fia-gain-operating-point.md | fixed |
+| fia-gain-opposite-packet.md | open |
 | fia-settling-ss-cold.md | open |
 | fia-trip-point.md | fixed |
 | integrator1-common-mode.md | fixed |
@@ -24,6 +26,10 @@ Each note records one design failure met while the modulator was built, with its
 | layout-tap-vias.md | fixed |
 | meas-card-double-run.md | fixed |
 | meas-output-read-as-figure.md | fixed |
+| model-bench-time.md | fixed |
+| model-characterisation-weak-fia.md | fixed |
+| model-fault-choice.md | fixed |
+| model-sndr-stretch-ff-hot.md | open |
 | noise-referral.md | fixed |
 | operating-point-at-full-supply.md | fixed |
 | phase-edge-newton.md | fixed |

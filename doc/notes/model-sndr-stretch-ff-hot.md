@@ -1,0 +1,7 @@
+# SNDR stretch target missed at ff_hot (open)
+
+The model reads 78.3 dB at -6 dBFS and 1 kHz at ff_hot, against the stretch target of 80 dB, and 81.7 dB at tt and ss_cold (run model3, on the extracted first integrator). The binding limit of 74 dB is met at every corner.
+
+Cause. With both gain tables made ideal the model reads 80.6 dB at ff_hot, and with the noise removed 79.9 dB, so the gain is the larger term (run model3). At ff_hot FIA1's gain falls from 36.5 dB at mid-swing to 24.5 dB at -0.42 V and 21.1 dB at +0.46 V, because its reservoir droops furthest there, and a gain that moves with the output folds shaped quantization noise into the band.
+
+Fix. None yet, and no attempt has been made. A larger Cres1 would lift the gain at the edges, and the layout has about 2,800 um² left within the first integrator's budget.
