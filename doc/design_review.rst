@@ -137,4 +137,5 @@ runs of revision B that each row names, with the first integrator extracted from
        were in, brings it to 401 to 430 (run rel_mdc). CI on a clean clone then took
        16.8 minutes on 8 cores, with the modulator's rows at 15.3 minutes. With the six
        whole-modulator runs (modulator_dc and agreement at three corners) and the model bench,
-       it took 25.8 minutes (commit ba3208d).
+       it took 25.8 minutes (commit ba3208d) and 26.5 minutes
+       (commit 096af65).

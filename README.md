@@ -103,7 +103,7 @@ The model's SNDR comes from a Blackman-Harris spectrum of 65536 samples in the 2
 
 ## Results
 
-The figures below come from the sign-off run of 25 December 2026 (`make test`, logs in build/signoff), unless a row names another run. The whole-modulator rows come from run rel_mdc of the same day, which ran modulator_dc at the three corners with the solver breakpoints and the solver settings described below, and the offset row from run offset of the same day, on the same benches. CI on a clean clone on 26 December 2026 (commit ba3208d) gave the same judged figure, the worst over the corners, for every row, and ended in SIGNOFF PASS for both configurations. Every bench that holds the first integrator simulates its extracted netlist (capacitance only), and every other block is simulated from its schematic. The noise and stability benches hold hand copies of the integrators, which carry the extracted node capacitances of the drawn first integrator as loads. signoff's own table calls a row 'met on the schematic' while any block of its deck is a schematic, and its log names the blocks that it simulated from SPICE, which never include integrator1. The model rows come from run model3 and the agreement row from runs agree_tt and agree_corners of 26 December 2026, each a `signoff sim` of the bench named in the row.
+The figures below come from the sign-off run of 25 December 2026 (`make test`, logs in build/signoff), unless a row names another run. The whole-modulator rows come from run rel_mdc of the same day, which ran modulator_dc at the three corners with the solver breakpoints and the solver settings described below, and the offset row from run offset of the same day, on the same benches. CI on a clean clone on 26 December 2026 (commit 096af65) gave the same judged figure, the worst over the corners, for every row, and ended in SIGNOFF PASS for both configurations. Every bench that holds the first integrator simulates its extracted netlist (capacitance only), and every other block is simulated from its schematic. The noise and stability benches hold hand copies of the integrators, which carry the extracted node capacitances of the drawn first integrator as loads. signoff's own table calls a row 'met on the schematic' while any block of its deck is a schematic, and its log names the blocks that it simulated from SPICE, which never include integrator1. The model rows come from run model3 and the agreement row from runs agree_tt and agree_corners of 26 December 2026, each a `signoff sim` of the bench named in the row.
 
 | Row | Limit | tt | ss_cold | ff_hot | First integrator | Run | Status |
 |---|---|---|---|---|---|---|---|
@@ -176,7 +176,7 @@ doc/crossings.md gives the same benches at the twelve crossings of the specifica
 
 ### Run time
 
-One 450-cycle run of the whole modulator with the extracted first integrator takes 401 to 430 accepted steps a cycle (run rel_mdc), against 434 to 455 before the solver breakpoints at reltol 1e-4 (run ext_dc) and 620 to 655 with the breakpoints at reltol 1e-4 (run mdc). One run takes about 15 minutes with seven such runs sharing 8 cores (`make dc_sweep` of 26 December 2026), and in CI on a clean clone the modulator's rows took 15.3 minutes with the three whole-modulator runs side by side. The steps gather in the 10 ns after each clock edge, where the clock generator's phases follow one another and the switches move their charge. In a 60-cycle run at tt with the extracted first integrator before the breakpoints, 189 of 447 steps a cycle fell after the rising edge of CLK, 202 after the falling edge, and 55 in the remaining 175 ns (run steps). The clock generator's chain of RC sections and sharpening inverters is the next place to cut. With the model and the agreement bench, CI on a clean clone took 25.8 minutes on 8 cores (commit ba3208d, 26 December 2026), with the modulator's rows at 22.4 minutes and its two planted faults at 2.3 minutes. In that run one model bench took 146 to 170 s a corner and one agreement bench 864 to 926 s. The model bench alone takes 120 to 125 s a corner with three side by side (run model3). signoff starts the agreement benches after the offset samples, so `make test` gives the modulator's sign-off one job more than the cores, and all three agreement benches run at once, each with its characterisation beside its transistor run. Before the model, CI took 16.8 minutes.
+One 450-cycle run of the whole modulator with the extracted first integrator takes 401 to 430 accepted steps a cycle (run rel_mdc), against 434 to 455 before the solver breakpoints at reltol 1e-4 (run ext_dc) and 620 to 655 with the breakpoints at reltol 1e-4 (run mdc). One run takes about 15 minutes with seven such runs sharing 8 cores (`make dc_sweep` of 26 December 2026), and in CI on a clean clone the modulator's rows took 15.3 minutes with the three whole-modulator runs side by side. The steps gather in the 10 ns after each clock edge, where the clock generator's phases follow one another and the switches move their charge. In a 60-cycle run at tt with the extracted first integrator before the breakpoints, 189 of 447 steps a cycle fell after the rising edge of CLK, 202 after the falling edge, and 55 in the remaining 175 ns (run steps). The clock generator's chain of RC sections and sharpening inverters is the next place to cut. With the model and the agreement bench, CI on a clean clone took 26.5 minutes on 8 cores (commit 096af65, 26 December 2026), with the modulator's rows at 23.0 minutes and its two planted faults at 2.4 minutes. In that run one model bench took 157 to 177 s a corner and one agreement bench 910 to 941 s. The run of commit ba3208d, before the last review, took 25.8 minutes. The model bench alone takes 120 to 125 s a corner with three side by side (run model3). signoff starts the agreement benches after the offset samples, so `make test` gives the modulator's sign-off one job more than the cores, and all three agreement benches run at once, each with its characterisation beside its transistor run. Before the model, CI took 16.8 minutes.
 
 ## Planted faults
 

@@ -53,7 +53,7 @@ Decouple each reference pin at the board. The benches drive the references throu
 
 ## Electrical characteristics
 
-Typical is the value at tt (1.2 V, 27 °C), and min and max are taken over tt, ss_cold (ss, 1.08 V, -20 °C) and ff_hot (ff, 1.32 V, 85 °C). The README's table of results gives each corner's value of the rows. The source column says whether the figure comes from the real-number model, from transistors with the first integrator extracted from its layout (the other blocks from their schematics with estimated wire loads), or from an estimate. The run column names the run that made the figure, and the README describes each run. The sign-off run is `make test` of 25 December 2026, whose judged figures CI on a clean clone repeated on 26 December 2026 (commit ba3208d).
+Typical is the value at tt (1.2 V, 27 °C), and min and max are taken over tt, ss_cold (ss, 1.08 V, -20 °C) and ff_hot (ff, 1.32 V, 85 °C). The README's table of results gives each corner's value of the rows. The source column says whether the figure comes from the real-number model, from transistors with the first integrator extracted from its layout (the other blocks from their schematics with estimated wire loads), or from an estimate. The run column names the run that made the figure, and the README describes each run. The sign-off run is `make test` of 25 December 2026, whose judged figures CI on a clean clone repeated on 26 December 2026 (commit 096af65).
 
 | Parameter | Condition | Min | Typical | Max | Limit | Source | Run |
 |---|---|---|---|---|---|---|---|
