@@ -1,0 +1,405 @@
+# Layout drawing helpers
+import math
+import os
+import subprocess
+import tempfile
+from dataclasses import dataclass, field
+from pathlib import Path
+
+import gdstk
+
+ROOT = Path(__file__).resolve().parent.parent
+PCELL_SCRIPT = ROOT / "layout" / "pcell.py"
+PCELL_FOLDER = ROOT / "build" / "pcells"
+GDS_FOLDER = ROOT / "build" / "gds"
+
+ACTIV, GATPOLY, CONT, NWELL, PSD = (1, 0), (5, 0), (6, 0), (31, 0), (14, 0)
+EXTBLOCK = (111, 0)
+METAL = {1: (8, 0), 2: (10, 0), 3: (30, 0), 4: (50, 0), 5: (67, 0), 6: (126, 0)}
+VIA = {1: (19, 0), 2: (29, 0), 3: (49, 0), 4: (66, 0), 5: (125, 0)}
+PIN = {level: (layer, 2) for level, (layer, _) in METAL.items()}
+
+# Routing pitch and widths on Metal2 to Metal4
+PITCH = 0.6
+WIRE = 0.3
+BAR = 0.26
+VIA_SIZE = 0.19
+PAD = 0.4
+TOPVIA_SIZE = 0.42
+
+# Finger width limit
+FINGER_MAX = 4.0
+
+
+def snap(value):
+    return round(value / 0.005) * 0.005
+
+
+def unit_value(text):
+    scale = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3}
+    text = text.strip().lower()
+    if text[-1] in scale:
+        return float(text[:-1]) * scale[text[-1]]
+    return float(text)
+
+
+# Schematic
+
+@dataclass
+class Mos:
+    name: str
+    kind: str
+    drain: str
+    gate: str
+    source: str
+    width: float
+    length: float
+
+
+@dataclass
+class Cap:
+    name: str
+    top: str
+    bottom: str
+    size: float
+
+
+@dataclass
+class Res:
+    name: str
+    first: str
+    second: str
+    width: float
+    length: float
+    bends: int
+
+
+def read_subckts(path):
+    """Every subcircuit in path and the files that it includes: {name: (ports, defaults, lines)}."""
+    subckts, current = {}, None
+    lines = path.read_text().splitlines()
+    for line in lines:
+        words = line.split()
+        if not words or words[0].startswith("*"):
+            continue
+        if words[0].startswith("+"):
+            raise SystemExit(f"error: {path.name} continues a line, which the layout script does not read")
+        keyword = words[0].lower()
+        if keyword == ".include":
+            subckts.update(read_subckts(path.parent / words[1].strip('"')))
+        elif keyword == ".subckt":
+            ports = [word for word in words[2:] if "=" not in word]
+            defaults = dict(word.split("=", 1) for word in words[2:] if "=" in word)
+            current = subckts[words[1]] = (ports, defaults, [])
+        elif keyword == ".ends":
+            current = None
+        elif current is not None:
+            current[2].append(words)
+    return subckts
+
+
+def evaluate(expression, values):
+    """A parameter value: a number with a unit, or a braced expression of the subcircuit's parameters."""
+    expression = expression.strip()
+    if expression.startswith("{"):
+        text = expression.strip("{}")
+        for name in sorted(values, key=len, reverse=True):
+            text = text.replace(name, repr(values[name]))
+        text = text.replace("u", "e-6")
+        return eval(text, {"__builtins__": {}})
+    return unit_value(expression)
+
+
+def flatten(subckts, name, nets, parameters, prefix=""):
+    """Transistors and capacitors of one subcircuit instance, with nets of the top level."""
+    ports, defaults, lines = subckts[name]
+    values = {key: evaluate(value, {}) for key, value in defaults.items()}
+    values.update(parameters)
+    mapping = dict(zip(ports, nets))
+    devices = []
+    for words in lines:
+        instance = words[0]
+        positional = [word for word in words[1:] if "=" not in word]
+        options = dict(word.split("=", 1) for word in words[1:] if "=" in word)
+        model, connected = positional[-1], [mapping.get(net, prefix + net) for net in positional[:-1]]
+        label = prefix + instance
+        if model in ("sg13_lv_nmos", "sg13_lv_pmos"):
+            drain, gate, source, body = connected
+
+            # Check the body, since every NMOS sits on the VSS substrate and every PMOS in a VDD well
+            if body != {"n": "VSS", "p": "VDD"}[model[-4]]:
+                raise SystemExit(f"error: {label} has its body on {body}, which the layout cannot draw")
+            devices.append(Mos(label, model[-4], drain, gate, source,
+                               round(evaluate(options["w"], values) * 1e6, 4),
+                               round(evaluate(options["l"], values) * 1e6, 4)))
+        elif model == "cap_cmim":
+            devices.append(Cap(label, connected[0], connected[1], round(evaluate(options["w"], values) * 1e6, 4)))
+        elif model == "rppd":
+            devices.append(Res(label, connected[0], connected[1], round(evaluate(options["w"], values) * 1e6, 4),
+                               round(evaluate(options["l"], values) * 1e6, 4), int(evaluate(options.get("b", "0"), values))))
+        elif model == "cparasitic":
+            continue
+        elif model in subckts:
+            inner = {key: evaluate(value, values) for key, value in options.items()}
+            devices += flatten(subckts, model, connected, inner, label + ".")
+        else:
+            raise SystemExit(f"error: {label} uses {model}, which the layout does not draw")
+    return devices
+
+
+# Kit cells
+
+_pcells = {}
+
+
+def pcell(library, device, **parameters):
+    """The kit's PCell as a gdstk cell, drawn by KLayout once and kept in build/pcells."""
+    text = ";".join(f"{key}={value}" for key, value in sorted(parameters.items()))
+    key = device + "_" + "_".join(f"{key}{value}" for key, value in sorted(parameters.items())).replace(".", "p")
+    if key in _pcells:
+        return _pcells[key]
+    path = PCELL_FOLDER / f"{key}.gds"
+    if not path.exists():
+        PCELL_FOLDER.mkdir(parents=True, exist_ok=True)
+        print(f"drawing {device} {text}", flush=True)
+
+        # Give each KLayout call its own temporary folder, because the kit's PCell library writes and then deletes a
+        # preprocessed module of fixed name there, and two layout builds at once removed each other's copy
+        with tempfile.TemporaryDirectory(prefix="pcell_") as scratch:
+            environment = dict(os.environ, TMPDIR=scratch,
+                               KLAYOUT_PATH=str(Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2/libs.tech/klayout"))
+            done = subprocess.run(["klayout", "-zz", "-n", "sg13g2", "-r", str(PCELL_SCRIPT), "-rd", f"device={device}",
+                                   "-rd", f"parameters={text}", "-rd", f"output={path}"],
+                                  env=environment, capture_output=True, text=True)
+        if done.returncode != 0 or not path.exists():
+            raise SystemExit(f"error: KLayout did not draw {device} {text}:\n{done.stdout}{done.stderr}")
+    source = gdstk.read_gds(str(path)).cells[0]
+    cell = gdstk.Cell(key)
+    for polygon in source.polygons:
+        if polygon.layer == 63:
+            continue
+        cell.add(polygon.copy())
+    library.add(cell)
+    _pcells[key] = cell
+    return cell
+
+
+def shapes(cell, layer):
+    """Bounding boxes of one layer's shapes, each once, since the kit's cells repeat some."""
+    boxes = {tuple(round(value, 4) for corner in polygon.bounding_box() for value in corner)
+             for polygon in cell.polygons if (polygon.layer, polygon.datatype) == layer}
+    return [((box[0], box[1]), (box[2], box[3])) for box in sorted(boxes)]
+
+
+def extent(cell, layer):
+    boxes = shapes(cell, layer)
+    return (min(box[0][0] for box in boxes), min(box[0][1] for box in boxes),
+            max(box[1][0] for box in boxes), max(box[1][1] for box in boxes))
+
+
+# Drawing
+
+class Canvas:
+    def __init__(self, library, name):
+        self.cell = gdstk.Cell(name)
+        library.add(self.cell)
+
+    def rect(self, layer, x0, y0, x1, y1):
+        x0, x1 = sorted((snap(x0), snap(x1)))
+        y0, y1 = sorted((snap(y0), snap(y1)))
+        self.cell.add(gdstk.rectangle((x0, y0), (x1, y1), layer=layer[0], datatype=layer[1]))
+
+    def square(self, layer, x, y, size):
+        self.rect(layer, x - size / 2, y - size / 2, x + size / 2, y + size / 2)
+
+    def place(self, cell, x, y, rotation=0.0):
+        self.cell.add(gdstk.Reference(cell, (snap(x), snap(y)), rotation=rotation))
+
+    def via(self, level, x, y):
+        """One via between Metal(level) and Metal(level + 1), with no pads."""
+        self.square(VIA[level], x, y, VIA_SIZE)
+
+    def stack(self, x, y, low, high):
+        """Vias from Metal(low) up to Metal(high), with pads large enough for the area rules."""
+        for level in range(low, high):
+            self.via(level, x, y)
+        for level in range(low, high + 1):
+            self.square(METAL[level], x, y, PAD)
+
+    def horizontal(self, level, x0, x1, y, width=WIRE):
+        self.rect(METAL[level], x0, y - width / 2, x1, y + width / 2)
+
+    def vertical(self, level, x, y0, y1, width=WIRE):
+        self.rect(METAL[level], x - width / 2, y0, x + width / 2, y1)
+
+    def label(self, level, x, y, text):
+        self.square(PIN[level], x, y, WIRE)
+        self.cell.add(gdstk.Label(text, (snap(x), snap(y)), layer=PIN[level][0], texttype=PIN[level][1]))
+
+
+@dataclass
+class Track:
+    """A horizontal wire of one net in one region, with the x of each vertical that it must reach."""
+    net: str
+    level: int
+    y: float
+    xs: list = field(default_factory=list)
+
+
+# Transistor bands
+
+@dataclass
+class Slot:
+    """One column of a band: an NMOS below the channel, a PMOS above it, or a tap."""
+    nmos: Mos = None
+    pmos: Mos = None
+    tap: bool = False
+    x: float = 0.0
+    width: float = 0.0
+
+
+def fingers(device):
+    return max(1, math.ceil(device.width / FINGER_MAX - 1e-9))
+
+
+def device_cell(library, device):
+    kind = {"n": "nmos", "p": "pmos"}[device.kind]
+    return pcell(library, kind, w=f"{device.width:g}u", l=f"{device.length:g}u", ng=str(fingers(device)))
+
+
+def terminals(device):
+    return [device.drain, device.gate, device.source]
+
+
+def draw_mos(canvas, library, device, x_center, y_bottom, stubs):
+    """Place a kit transistor with its Activ bottom at y_bottom, wire each terminal to a bar on Metal2
+    across the stubs' span, and return the y of the drain, gate and source bars."""
+    cell = device_cell(library, device)
+    active_x0, active_y0, active_x1, active_y1 = extent(cell, ACTIV)
+    height = active_y1 - active_y0
+    x0 = snap(x_center - (active_x1 - active_x0) / 2 - active_x0)
+    y0 = snap(y_bottom - active_y0)
+    canvas.place(cell, x0, y0)
+    strips = sorted((box for box in shapes(cell, METAL[1]) if box[1][1] - box[0][1] > height - 0.01), key=lambda box: box[0][0])
+    polys = sorted((box for box in shapes(cell, GATPOLY) if box[1][1] - box[0][1] > height), key=lambda box: box[0][0])
+    if len(strips) != fingers(device) + 1 or len(polys) != fingers(device):
+        raise SystemExit(f"error: {device.name} has {len(strips)} contact strips and {len(polys)} gates, not as expected")
+    top = y0 + active_y1
+    bottom = y0 + active_y0
+    source_y, drain_y, gate_y = snap(bottom + 0.25 * height), snap(bottom + 0.75 * height), snap(top + 0.33)
+    left, right = stubs[0] - 0.15, stubs[-1] + 0.15
+
+    # Connect sources and drains
+    for index, ((strip_x0, _), (strip_x1, _)) in enumerate(strips):
+        x = x0 + (strip_x0 + strip_x1) / 2
+        y = source_y if index % 2 == 0 else drain_y
+        canvas.rect(METAL[1], x - 0.105, y - 0.145, x + 0.105, y + 0.145)
+        canvas.via(1, x, y)
+    for y in (source_y, drain_y, gate_y):
+        canvas.horizontal(2, left, right, y, BAR)
+
+    # Join the gates above Activ
+    poly_x0 = x0 + polys[0][0][0]
+    poly_x1 = x0 + polys[-1][1][0]
+    if poly_x1 - poly_x0 < 0.3:
+        middle = (poly_x0 + poly_x1) / 2
+        poly_x0, poly_x1 = middle - 0.15, middle + 0.15
+    canvas.rect(GATPOLY, poly_x0, top + 0.12, poly_x1, top + 0.48)
+    count = max(1, int((poly_x1 - poly_x0 - 0.3) / 0.4) + 1)
+    spacing = (poly_x1 - poly_x0 - 0.3) / max(count - 1, 1)
+    for index in range(count):
+        canvas.square(CONT, poly_x0 + 0.15 + index * spacing if count > 1 else (poly_x0 + poly_x1) / 2, top + 0.33, 0.16)
+    middle = (poly_x0 + poly_x1) / 2
+    canvas.rect(METAL[1], min(poly_x0, middle - 0.2), top + 0.20, max(poly_x1, middle + 0.2), top + 0.46)
+    canvas.via(1, (poly_x0 + poly_x1) / 2, gate_y)
+    return [drain_y, gate_y, source_y]
+
+
+def draw_band(canvas, library, slots, x_start, y_start):
+    """Draw one band: a substrate tap, an NMOS row, a channel of Metal2 tracks, a PMOS row and a well tap.
+    Returns the band's tracks and its top edge."""
+    # Size the slots
+    x = x_start
+    for slot in slots:
+        widths = [device_cell(library, device) for device in (slot.nmos, slot.pmos) if device]
+        active = [extent(cell, ACTIV)[2] - extent(cell, ACTIV)[0] for cell in widths]
+        slot.width = snap(max([1.8] + [value + 0.7 for value in active])) if not slot.tap else 1.2
+        slot.x = x
+        x += slot.width
+    x_end = x
+    length = snap(x_end - x_start)
+
+    # Place the substrate tap
+    tap_y = y_start
+    ptap = pcell(library, "ptap1", w="0.5u", l=f"{length:g}u")
+    canvas.place(ptap, x_start + length, tap_y, rotation=math.pi / 2)
+
+    # Place the NMOS row
+    nmos_y = tap_y + 0.5 + 0.6
+    nmos_height = max(slot.nmos.width / fingers(slot.nmos) for slot in slots if slot.nmos)
+    channel_y = snap(nmos_y + nmos_height + 0.48 + 0.45)
+
+    # Order the tracks so that each shared column reaches its NMOS net below its PMOS net
+    nets, below = [], {}
+    for slot in slots:
+        lower = terminals(slot.nmos) if slot.nmos else ["VSS"] * 3
+        upper = terminals(slot.pmos) if slot.pmos else ["VDD"] * 3
+        if slot.tap:
+            lower, upper = ["VSS"] * 3, ["VDD"] * 3
+        for low, high in zip(lower, upper):
+            for net in (low, high):
+                if net not in nets:
+                    nets.append(net)
+            if low != high:
+                below.setdefault(high, set()).add(low)
+    order = []
+    while len(order) < len(nets):
+        ready = [net for net in nets if net not in order and below.get(net, set()) <= set(order)]
+        if not ready:
+            raise SystemExit(f"error: the track order of a band has a cycle among {sorted(set(nets) - set(order))}")
+        order.append(ready[0])
+    tracks = {net: Track(net, 2, snap(channel_y + index * PITCH)) for index, net in enumerate(order)}
+    pmos_y = snap(channel_y + (len(order) - 1) * PITCH + 0.7)
+    pmos_height = max(slot.pmos.width / fingers(slot.pmos) for slot in slots if slot.pmos)
+
+    # Draw each column
+    for slot in slots:
+        columns = [snap(slot.x + 0.3 + index * (slot.width - 0.6) / 2) for index in range(3)]
+        if slot.tap:
+            middle = snap(slot.x + slot.width / 2)
+            canvas.rect(METAL[1], middle - 0.15, tap_y + 0.1, middle + 0.15, tap_y + 0.4)
+            canvas.stack(middle, tap_y + 0.25, 1, 3)
+            canvas.vertical(3, middle, tap_y + 0.25, tracks["VSS"].y + 0.15)
+            canvas.via(2, middle, tracks["VSS"].y)
+            tracks["VSS"].xs.append(middle)
+            continue
+        if slot.nmos:
+            bars = draw_mos(canvas, library, slot.nmos, slot.x + slot.width / 2, nmos_y, columns)
+            for x, y, net in zip(columns, bars, terminals(slot.nmos)):
+                canvas.via(2, x, y)
+                canvas.vertical(3, x, y - 0.15, tracks[net].y + 0.15)
+                canvas.via(2, x, tracks[net].y)
+                tracks[net].xs.append(x)
+        if slot.pmos:
+            bars = draw_mos(canvas, library, slot.pmos, slot.x + slot.width / 2, pmos_y, columns)
+            for x, y, net in zip(columns, bars, terminals(slot.pmos)):
+                canvas.via(2, x, y)
+                canvas.vertical(3, x, tracks[net].y - 0.15, y + 0.15)
+                canvas.via(2, x, tracks[net].y)
+                tracks[net].xs.append(x)
+
+    # Cover the PMOS row with pSD and NWell, then tap the well
+    psd_top = pmos_y + pmos_height + 0.48 + 0.3
+    canvas.rect(PSD, x_start - 0.35, pmos_y - 0.35, x_end + 0.35, psd_top)
+    ntap_y = snap(psd_top + 0.4)
+    ntap = pcell(library, "ntap1", w="1u", l=f"{length:g}u")
+    canvas.place(ntap, x_start + length, ntap_y, rotation=math.pi / 2)
+    canvas.rect(NWELL, x_start - 0.6, pmos_y - 0.6, x_end + 0.6, ntap_y + 1.0 + 0.3)
+    for slot in slots:
+        if slot.tap:
+            middle = snap(slot.x + slot.width / 2)
+            canvas.stack(middle, ntap_y + 0.5, 1, 3)
+            canvas.vertical(3, middle, tracks["VDD"].y - 0.15, ntap_y + 0.5)
+            canvas.via(2, middle, tracks["VDD"].y)
+            tracks["VDD"].xs.append(middle)
+    return list(tracks.values()), ntap_y + 1.0 + 0.3
