@@ -315,8 +315,9 @@ def draw_mos(canvas, library, device, x_center, y_bottom, stubs):
     return [drain_y, gate_y, source_y]
 
 
-def draw_band(canvas, library, slots, x_start, y_start):
+def draw_band(canvas, library, slots, x_start, y_start, order=None):
     """Draw one band: a substrate tap, an NMOS row, a channel of Metal2 tracks, a PMOS row and a well tap.
+    order, where given, lists the tracks from the bottom, and each VSS after the first is a shield track.
     Returns the band's tracks and its top edge."""
     # Size the slots
     x = x_start
@@ -352,13 +353,32 @@ def draw_band(canvas, library, slots, x_start, y_start):
                     nets.append(net)
             if low != high:
                 below.setdefault(high, set()).add(low)
-    order = []
-    while len(order) < len(nets):
-        ready = [net for net in nets if net not in order and below.get(net, set()) <= set(order)]
-        if not ready:
-            raise SystemExit(f"error: the track order of a band has a cycle among {sorted(set(nets) - set(order))}")
-        order.append(ready[0])
-    tracks = {net: Track(net, 2, snap(channel_y + index * PITCH)) for index, net in enumerate(order)}
+    shields = []
+    if order is None:
+        order = []
+        while len(order) < len(nets):
+            ready = [net for net in nets if net not in order and below.get(net, set()) <= set(order)]
+            if not ready:
+                raise SystemExit(f"error: the track order of a band has a cycle among {sorted(set(nets) - set(order))}")
+            order.append(ready[0])
+    else:
+        # Check the given order against the band's nets and columns
+        named = [net for index, net in enumerate(order) if net != "VSS" or "VSS" not in order[:index]]
+        if sorted(named) != sorted(nets):
+            raise SystemExit(f"error: the track order names {sorted(set(named) ^ set(nets))} wrongly")
+        for high, lows in below.items():
+            for low in lows:
+                if named.index(low) > named.index(high):
+                    raise SystemExit(f"error: the track order puts {low} above {high}, which share a column")
+        if "VDD" in order and order.index("VDD") < max(index for index, net in enumerate(order) if net == "VSS"):
+            raise SystemExit("error: a shield track lies above VDD, where the well tap's riser runs")
+    tracks = {}
+    for index, net in enumerate(order):
+        track = Track(net, 2, snap(channel_y + index * PITCH))
+        if net in tracks:
+            shields.append(track)
+        else:
+            tracks[net] = track
     pmos_y = snap(channel_y + (len(order) - 1) * PITCH + 0.7)
     pmos_height = max(slot.pmos.width / fingers(slot.pmos) for slot in slots if slot.pmos)
 
@@ -369,9 +389,10 @@ def draw_band(canvas, library, slots, x_start, y_start):
             middle = snap(slot.x + slot.width / 2)
             canvas.rect(METAL[1], middle - 0.15, tap_y + 0.1, middle + 0.15, tap_y + 0.4)
             canvas.stack(middle, tap_y + 0.25, 1, 3)
-            canvas.vertical(3, middle, tap_y + 0.25, tracks["VSS"].y + 0.15)
-            canvas.via(2, middle, tracks["VSS"].y)
-            tracks["VSS"].xs.append(middle)
+            canvas.vertical(3, middle, tap_y + 0.25, max([tracks["VSS"].y] + [track.y for track in shields]) + 0.15)
+            for track in [tracks["VSS"]] + shields:
+                canvas.via(2, middle, track.y)
+                track.xs.append(middle)
             continue
         if slot.nmos:
             bars = draw_mos(canvas, library, slot.nmos, slot.x + slot.width / 2, nmos_y, columns)
@@ -402,4 +423,7 @@ def draw_band(canvas, library, slots, x_start, y_start):
             canvas.vertical(3, middle, tracks["VDD"].y - 0.15, ntap_y + 0.5)
             canvas.via(2, middle, tracks["VDD"].y)
             tracks["VDD"].xs.append(middle)
-    return list(tracks.values()), ntap_y + 1.0 + 0.3
+    # Run each shield the length of the band
+    for track in shields:
+        track.xs += [x_start + 0.3, x_end - 0.3]
+    return list(tracks.values()) + shields, ntap_y + 1.0 + 0.3

@@ -12,6 +12,13 @@ SCHEMATIC = ROOT / "ip" / "integrator1.spice"
 OUTPUT = GDS_FOLDER / "integrator1.gds"
 TOP = "integrator1"
 
+# Sampling band tracks from the bottom
+# Mirror the two sides about the phases and fence each top plate and summing node with VSS, because the
+# first cut ran TOPP alone beside p1 and p2d_b and gave the drawn block a systematic offset
+SAMPLING_TRACKS = ["VSS", "INP", "BOTP", "XP", "VSS", "TOPP", "SUMP", "VSS",
+                   "p1d", "p1d_b", "p2d", "p2d_b", "p1", "p1_b", "p2", "p2_b", "VCM", "D", "D_B", "VREFN", "VREFP",
+                   "VSS", "SUMN", "TOPN", "VSS", "XN", "BOTN", "INN", "VDD"]
+
 # Array and reservoir geometry
 UNIT = 12.9
 UNIT_PITCH = 14.7
@@ -247,8 +254,8 @@ def build(schematic=SCHEMATIC, output=OUTPUT):
     print("drawing the transistor bands", flush=True)
     band_tracks = []
     y = 0.0
-    for slots in (amplifier, resetting, sampling):
-        tracks, y = draw_band(canvas, library, slots, reservoir_x - 0.6, y)
+    for slots, order in ((amplifier, None), (resetting, None), (sampling, SAMPLING_TRACKS)):
+        tracks, y = draw_band(canvas, library, slots, reservoir_x - 0.6, y, order)
         band_tracks.append(tracks)
         y = snap(y + 0.8)
 

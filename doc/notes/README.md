@@ -19,7 +19,7 @@ Each note records one design failure met while the modulator was built, with its
 | fia-trip-point.md | fixed |
 | integrator1-common-mode.md | fixed |
 | integrator1-extracted-loads.md | open |
-| integrator1-layout-offset.md | open |
+| integrator1-layout-offset.md | fixed |
 | layout-bar-short.md | fixed |
 | layout-minimum-area.md | fixed |
 | layout-pcell-temp-race.md | fixed |
