@@ -19,10 +19,11 @@ XNOR2PA nor2_stack clock_buffer VDD VDD sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.
 XNOR2PB nor2 p1d nor2_stack VDD sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
 * Delay the gap by RC
-* Make each gap section 100 kOhm and 15 fF, about 1.9 ns with the rppd's own capacitance, which keeps p1d to p2 above td + 1 ns at ff_hot
-XGAP1R nor1 gap1 VSS rppd w=0.5u l=196u b=0
+* Make each gap section 26 kOhm and 15 fF, which with the rppd's own capacitance and the 25 to 30 fF of drawn wiring keeps p1d to p2 above td + 1 ns at ff_hot
+* Bend each gap resistor five times into six 7.545 um stripes, 50 um of effective length
+XGAP1R nor1 gap1 VSS rppd w=0.5u l=7.545u b=5 ps=0.4u
 XGAP1C gap1 VSS cap_cmim w=3.1u l=3.1u
-XGAP2R nor2 gap2 VSS rppd w=0.5u l=196u b=0
+XGAP2R nor2 gap2 VSS rppd w=0.5u l=7.545u b=5 ps=0.4u
 XGAP2C gap2 VSS cap_cmim w=3.1u l=3.1u
 
 * Sharpen the RC edge
@@ -53,10 +54,12 @@ XP2BP p2_b sharp2 VDD VDD sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u p
 
 * Delay each phase by RC
 * Tap the delay ahead of the phase drivers, so that the delayed path repeats their delay and td is mostly RC
-* Make each delay section 75 kOhm and 4 fF, about 0.7 ns with the rppd's own capacitance, plus two inverters
-XLATE1R sharp1 late1 VSS rppd w=0.5u l=147u b=0
+* Make each delay section 17 kOhm and 4 fF, which with the rppd's own capacitance, the 18 to 24 fF of drawn wiring and two inverters gives td of about 1 ns at tt
+* Size both sections on the extracted layout, because its wiring outweighs both MIM capacitors and the schematic alone runs fast
+* Bend each delay resistor three times into four 7.54 um stripes, 33 um of effective length
+XLATE1R sharp1 late1 VSS rppd w=0.5u l=7.54u b=3 ps=0.4u
 XLATE1C late1 VSS cap_cmim w=1.6u l=1.6u
-XLATE2R sharp2 late2 VSS rppd w=0.5u l=147u b=0
+XLATE2R sharp2 late2 VSS rppd w=0.5u l=7.54u b=3 ps=0.4u
 XLATE2C late2 VSS cap_cmim w=1.6u l=1.6u
 
 * Sharpen the delayed edge
@@ -83,23 +86,4 @@ XP2DN p2d delay_drive2_b VSS VSS sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=
 XP2DP p2d delay_drive2_b VDD VDD sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XP2DBN p2d_b delay2 VSS VSS sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XP2DBP p2d_b delay2 VDD VDD sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-
-* Estimated wire loads
-* Tie every MIM bottom plate to VSS, which shorts its substrate capacitance
-XWCLOCKBAR clock_bar VSS cparasitic c=2f
-XWCLOCKBUFFER clock_buffer VSS cparasitic c=2f
-XWNOR1 nor1 VSS cparasitic c=1f
-XWNOR2 nor2 VSS cparasitic c=1f
-XWGAP1 gap1 VSS cparasitic c=1f
-XWGAP2 gap2 VSS cparasitic c=1f
-XWLATE1 late1 VSS cparasitic c=1f
-XWLATE2 late2 VSS cparasitic c=1f
-XWSHARP1 sharp1 VSS cparasitic c=2f
-XWSHARP2 sharp2 VSS cparasitic c=2f
-XWDRIVE1 drive1_b VSS cparasitic c=2f
-XWDRIVE2 drive2_b VSS cparasitic c=2f
-XWDELAY1 delay1 VSS cparasitic c=2f
-XWDELAY2 delay2 VSS cparasitic c=2f
-XWDELAYDRIVE1 delay_drive1_b VSS cparasitic c=2f
-XWDELAYDRIVE2 delay_drive2_b VSS cparasitic c=2f
 .ends clock_generator

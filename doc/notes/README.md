@@ -9,6 +9,7 @@ Each note records one design failure met while the modulator was built, with its
 | budget-fia2-settling.md | fixed |
 | ci-agreement-order.md | fixed |
 | clock-delay-too-long.md | fixed |
+| clock-extracted-wiring.md | fixed for timing, power open |
 | comparator-bench-dac-drift.md | open |
 | comparator-latch-load.md | fixed |
 | comparator-memory-ff-hot.md | fixed |
@@ -21,8 +22,11 @@ Each note records one design failure met while the modulator was built, with its
 | integrator1-extracted-loads.md | open |
 | integrator1-layout-offset.md | fixed |
 | layout-bar-short.md | fixed |
+| layout-mim-top-plate.md | fixed |
 | layout-minimum-area.md | fixed |
 | layout-pcell-temp-race.md | fixed |
+| layout-rppd-notches.md | fixed |
+| layout-short-fingers.md | fixed |
 | layout-tap-vias.md | fixed |
 | meas-card-double-run.md | fixed |
 | meas-output-read-as-figure.md | fixed |
