@@ -1,5 +1,5 @@
 Modulator at one DC input from empty reservoirs
-.include ../ip/modulator.spice
+.include modulator_wired.spice
 .param period=195.3125n start=100n cycles=452
 
 * Input in FS, set by the sweep script
@@ -7,17 +7,18 @@ Modulator at one DC input from empty reservoirs
 
 * Solver breakpoints at the phase edges
 * Keep every step short where the phases switch, because a longer step across the comparator's decision diverged in Newton and ngspice retried from the diverged iterate
-.include solver_steps.spice
+.include solver_steps_corner.spice
 
 * Supply ramp
 VDD vdd 0 PWL(0 0 50n {vdd})
 
 * References
 * The 50 Ohm resistors and 10 nF capacitors stand for the board's reference drivers and their decoupling at the pins
-VREFP vrefp_source 0 0.9
+* Ramp the references with VDD, because references present before the supply forward-bias the DAC drivers' PMOS into their unpowered wells
+VREFP vrefp_source 0 PWL(0 0 50n 0.9)
 RREFP vrefp_source vrefp 50
 CBOARDP vrefp 0 10n
-VREFN vrefn_source 0 0.3
+VREFN vrefn_source 0 PWL(0 0 50n 0.3)
 RREFN vrefn_source vrefn 50
 CBOARDN vrefn 0 10n
 
@@ -36,7 +37,7 @@ VRESET reset_source 0 PWL(0 {vdd} {start+2*period} {vdd} {start+2*period+1n} 0)
 RRESET reset_source reset 1k
 
 * Modulator with the decimator's input as its load
-XDUT inp inn vrefp vrefn clk reset bit vdd 0 modulator
+XDUT inp inn vrefp vrefn clk reset bit vdd 0 modulator_wired
 XLOAD bit 0 cparasitic c=10f
 
 * Solve with Gear steps

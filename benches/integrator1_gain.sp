@@ -83,9 +83,17 @@ XS1NP OUT1N p2d_b BOTN VDD2 sg13_lv_pmos w=4u l=0.25u as=1.36p ad=1.36p ps=8.68u
 XS2NN BOTN p1d VCM VSS sg13_lv_nmos w=6u l=0.25u as=2.04p ad=2.04p ps=12.68u pd=12.68u
 XS2NP BOTN p1d_b VCM VDD2 sg13_lv_pmos w=6u l=0.25u as=2.04p ad=2.04p ps=12.68u pd=12.68u
 
-* Cs2 of 250 fF
-XCSP TOPP BOTP cap_cmim w=12.9u l=12.9u
-XCSN TOPN BOTN cap_cmim w=12.9u l=12.9u
+* Cs2 of 250 fF in five 50 fF units, as drawn
+XCSP1 TOPP BOTP cap_cmim w=5.72u l=5.72u
+XCSP2 TOPP BOTP cap_cmim w=5.72u l=5.72u
+XCSP3 TOPP BOTP cap_cmim w=5.72u l=5.72u
+XCSP4 TOPP BOTP cap_cmim w=5.72u l=5.72u
+XCSP5 TOPP BOTP cap_cmim w=5.72u l=5.72u
+XCSN1 TOPN BOTN cap_cmim w=5.72u l=5.72u
+XCSN2 TOPN BOTN cap_cmim w=5.72u l=5.72u
+XCSN3 TOPN BOTN cap_cmim w=5.72u l=5.72u
+XCSN4 TOPN BOTN cap_cmim w=5.72u l=5.72u
+XCSN5 TOPN BOTN cap_cmim w=5.72u l=5.72u
 
 * Cd2 switches, 1 um on p1d to the DAC level and on p2d to VCM
 XD1PN YP p1d DACP VSS sg13_lv_nmos w=1u l=0.25u as=0.34p ad=0.34p ps=2.68u pd=2.68u
@@ -97,9 +105,9 @@ XD1NP YN p1d_b DACN VDD2 sg13_lv_pmos w=1u l=0.25u as=0.34p ad=0.34p ps=2.68u pd
 XD2NN DACN p2d VCM VSS sg13_lv_nmos w=1u l=0.25u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XD2NP DACN p2d_b VCM VDD2 sg13_lv_pmos w=1u l=0.25u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
-* Cd2 of 50 fF
-XCDP TOPP DACP cap_cmim w=5.77u l=5.77u
-XCDN TOPN DACN cap_cmim w=5.77u l=5.77u
+* Cd2 of one 50 fF unit, as drawn
+XCDP TOPP DACP cap_cmim w=5.72u l=5.72u
+XCDN TOPN DACN cap_cmim w=5.72u l=5.72u
 
 * Top-plate switches, 4 um on p2 to VCM and 6 um on p1 to the second summing node
 * Hold the second summing node at VCM, because FIA2 is not in this bench and keeps it within a few mV of VCM

@@ -146,8 +146,23 @@ XLAYOUTOUT2 out2p out2n cparasitic c=28f
 * Cs2 of integrator2 on the first integrator's output
 XS1P_2s out2p loadp on off vdd 0 tgate wn=4u wp=4u l=0.25u
 XS1N_2s out2n loadn on off vdd 0 tgate wn=4u wp=4u l=0.25u
-XCSP_2s loadp vcm cap_cmim w=12.9u l=12.9u
-XCSN_2s loadn vcm cap_cmim w=12.9u l=12.9u
+XCSP1_2s loadp vcm cap_cmim w=5.72u l=5.72u
+XCSP2_2s loadp vcm cap_cmim w=5.72u l=5.72u
+XCSP3_2s loadp vcm cap_cmim w=5.72u l=5.72u
+XCSP4_2s loadp vcm cap_cmim w=5.72u l=5.72u
+XCSP5_2s loadp vcm cap_cmim w=5.72u l=5.72u
+XCSN1_2s loadn vcm cap_cmim w=5.72u l=5.72u
+XCSN2_2s loadn vcm cap_cmim w=5.72u l=5.72u
+XCSN3_2s loadn vcm cap_cmim w=5.72u l=5.72u
+XCSN4_2s loadn vcm cap_cmim w=5.72u l=5.72u
+XCSN5_2s loadn vcm cap_cmim w=5.72u l=5.72u
+* Extracted loads of the drawn integrator2 on that output
+* Count the bottom plate's couplings to its top plate and Cd2, which VCM holds in this phase, as load to ground
+XLAYOUTINPUTP out2p 0 cparasitic c=15f
+XLAYOUTINPUTN out2n 0 cparasitic c=15f
+XLAYOUTLOADP loadp 0 cparasitic c=45f
+XLAYOUTLOADN loadn 0 cparasitic c=45f
+XLAYOUTLOAD loadp loadn cparasitic c=11f
 
 * Bench-only operating point
 * Hold the reservoir with floating sources centred on VCM

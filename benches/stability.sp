@@ -126,8 +126,23 @@ XLAYOUTOUT1 out1p out1n cparasitic c=28f
 * Cs2 of integrator2 on the first integrator's output
 XS1P_2s out1p load1p on off vdd 0 tgate wn=4u wp=4u l=0.25u
 XS1N_2s out1n load1n on off vdd 0 tgate wn=4u wp=4u l=0.25u
-XCSP_2s load1p vcm cap_cmim w=12.9u l=12.9u
-XCSN_2s load1n vcm cap_cmim w=12.9u l=12.9u
+XCSP1_2s load1p vcm cap_cmim w=5.72u l=5.72u
+XCSP2_2s load1p vcm cap_cmim w=5.72u l=5.72u
+XCSP3_2s load1p vcm cap_cmim w=5.72u l=5.72u
+XCSP4_2s load1p vcm cap_cmim w=5.72u l=5.72u
+XCSP5_2s load1p vcm cap_cmim w=5.72u l=5.72u
+XCSN1_2s load1n vcm cap_cmim w=5.72u l=5.72u
+XCSN2_2s load1n vcm cap_cmim w=5.72u l=5.72u
+XCSN3_2s load1n vcm cap_cmim w=5.72u l=5.72u
+XCSN4_2s load1n vcm cap_cmim w=5.72u l=5.72u
+XCSN5_2s load1n vcm cap_cmim w=5.72u l=5.72u
+* Extracted loads of the drawn integrator2 on that output
+* Count the bottom plate's couplings to its top plate and Cd2, which VCM holds in this phase, as load to ground
+XLAYOUTIN2P out1p 0 cparasitic c=15f
+XLAYOUTIN2N out1n 0 cparasitic c=15f
+XLAYOUTLOAD1P load1p 0 cparasitic c=45f
+XLAYOUTLOAD1N load1n 0 cparasitic c=45f
+XLAYOUTLOAD1 load1p load1n cparasitic c=11f
 
 * Second FIA in the p1 network of integrator2
 * Copy integrator2's p1 network under its own instance names with the suffix _2, and load it with the comparator in reset
@@ -135,38 +150,108 @@ XS2P_2 step2p bot2p on off vdd 0 tgate wn=6u wp=6u l=0.25u
 XS2N_2 step2n bot2n on off vdd 0 tgate wn=6u wp=6u l=0.25u
 XD1P_2 vrefp dac2p on off vdd 0 tgate wn=1u wp=1u l=0.25u
 XD1N_2 vrefn dac2n on off vdd 0 tgate wn=1u wp=1u l=0.25u
-XCSP_2 top2p bot2p cap_cmim w=12.9u l=12.9u
-XCSN_2 top2n bot2n cap_cmim w=12.9u l=12.9u
-XCDP_2 top2p dac2p cap_cmim w=5.77u l=5.77u
-XCDN_2 top2n dac2n cap_cmim w=5.77u l=5.77u
+XCSP1_2 top2p bot2p cap_cmim w=5.72u l=5.72u
+XCSP2_2 top2p bot2p cap_cmim w=5.72u l=5.72u
+XCSP3_2 top2p bot2p cap_cmim w=5.72u l=5.72u
+XCSP4_2 top2p bot2p cap_cmim w=5.72u l=5.72u
+XCSP5_2 top2p bot2p cap_cmim w=5.72u l=5.72u
+XCSN1_2 top2n bot2n cap_cmim w=5.72u l=5.72u
+XCSN2_2 top2n bot2n cap_cmim w=5.72u l=5.72u
+XCSN3_2 top2n bot2n cap_cmim w=5.72u l=5.72u
+XCSN4_2 top2n bot2n cap_cmim w=5.72u l=5.72u
+XCSN5_2 top2n bot2n cap_cmim w=5.72u l=5.72u
+XCDP_2 top2p dac2p cap_cmim w=5.72u l=5.72u
+XCDN_2 top2n dac2n cap_cmim w=5.72u l=5.72u
 XS3P_2 top2p vcm off on vdd 0 tgate wn=4u wp=4u l=0.25u
 XS3N_2 top2n vcm off on vdd 0 tgate wn=4u wp=4u l=0.25u
 XS4P_2 top2p sum2p on off vdd 0 tgate wn=6u wp=6u l=0.25u
 XS4N_2 top2n sum2n on off vdd 0 tgate wn=6u wp=6u l=0.25u
-XCIP_2 sum2p out2p cap_cmim w=18.3u l=18.3u
-XCIN_2 sum2n out2n cap_cmim w=18.3u l=18.3u
+XCIP1_2 sum2p out2p cap_cmim w=5.72u l=5.72u
+XCIP2_2 sum2p out2p cap_cmim w=5.72u l=5.72u
+XCIP3_2 sum2p out2p cap_cmim w=5.72u l=5.72u
+XCIP4_2 sum2p out2p cap_cmim w=5.72u l=5.72u
+XCIP5_2 sum2p out2p cap_cmim w=5.72u l=5.72u
+XCIP6_2 sum2p out2p cap_cmim w=5.72u l=5.72u
+XCIP7_2 sum2p out2p cap_cmim w=5.72u l=5.72u
+XCIP8_2 sum2p out2p cap_cmim w=5.72u l=5.72u
+XCIP9_2 sum2p out2p cap_cmim w=5.72u l=5.72u
+XCIP10_2 sum2p out2p cap_cmim w=5.72u l=5.72u
+XCIN1_2 sum2n out2n cap_cmim w=5.72u l=5.72u
+XCIN2_2 sum2n out2n cap_cmim w=5.72u l=5.72u
+XCIN3_2 sum2n out2n cap_cmim w=5.72u l=5.72u
+XCIN4_2 sum2n out2n cap_cmim w=5.72u l=5.72u
+XCIN5_2 sum2n out2n cap_cmim w=5.72u l=5.72u
+XCIN6_2 sum2n out2n cap_cmim w=5.72u l=5.72u
+XCIN7_2 sum2n out2n cap_cmim w=5.72u l=5.72u
+XCIN8_2 sum2n out2n cap_cmim w=5.72u l=5.72u
+XCIN9_2 sum2n out2n cap_cmim w=5.72u l=5.72u
+XCIN10_2 sum2n out2n cap_cmim w=5.72u l=5.72u
 XC1P_2 out2p cm2p on off vdd 0 tgate wn=2u wp=2u l=0.25u
 XC1N_2 out2n cm2n on off vdd 0 tgate wn=2u wp=2u l=0.25u
 XC2P_2 cm2p vcm off on vdd 0 tgate wn=2u wp=2u l=0.25u
 XC2N_2 cm2n vcm off on vdd 0 tgate wn=2u wp=2u l=0.25u
-XCCP_2 cm2p 0 cap_cmim w=16.3u l=16.3u
-XCCN_2 cm2n 0 cap_cmim w=16.3u l=16.3u
+XCCP1_2 cm2p 0 cap_cmim w=5.72u l=5.72u
+XCCP2_2 cm2p 0 cap_cmim w=5.72u l=5.72u
+XCCP3_2 cm2p 0 cap_cmim w=5.72u l=5.72u
+XCCP4_2 cm2p 0 cap_cmim w=5.72u l=5.72u
+XCCP5_2 cm2p 0 cap_cmim w=5.72u l=5.72u
+XCCP6_2 cm2p 0 cap_cmim w=5.72u l=5.72u
+XCCP7_2 cm2p 0 cap_cmim w=5.72u l=5.72u
+XCCP8_2 cm2p 0 cap_cmim w=5.72u l=5.72u
+XCCN1_2 cm2n 0 cap_cmim w=5.72u l=5.72u
+XCCN2_2 cm2n 0 cap_cmim w=5.72u l=5.72u
+XCCN3_2 cm2n 0 cap_cmim w=5.72u l=5.72u
+XCCN4_2 cm2n 0 cap_cmim w=5.72u l=5.72u
+XCCN5_2 cm2n 0 cap_cmim w=5.72u l=5.72u
+XCCN6_2 cm2n 0 cap_cmim w=5.72u l=5.72u
+XCCN7_2 cm2n 0 cap_cmim w=5.72u l=5.72u
+XCCN8_2 cm2n 0 cap_cmim w=5.72u l=5.72u
 XRSP_2 sum2p vcm off on vdd 0 tgate wn=1u wp=1u l=0.25u
 XRSN_2 sum2n vcm off on vdd 0 tgate wn=1u wp=1u l=0.25u
 XROP_2 out2p vcm off on vdd 0 tgate wn=1u wp=1u l=0.25u
 XRON_2 out2n vcm off on vdd 0 tgate wn=1u wp=1u l=0.25u
-XWBOTP_2 bot2p 0 cparasitic c=8f
-XWBOTN_2 bot2n 0 cparasitic c=8f
-XWDACP_2 dac2p 0 cparasitic c=3f
-XWDACN_2 dac2n 0 cparasitic c=3f
-XWTOPP_2 top2p 0 cparasitic c=5f
-XWTOPN_2 top2n 0 cparasitic c=5f
-XWCMP_2 cm2p 0 cparasitic c=3f
-XWCMN_2 cm2n 0 cparasitic c=3f
-XWSUMP_2 sum2p 0 cparasitic c=3f
-XWSUMN_2 sum2n 0 cparasitic c=3f
-XWOUTP_2 out2p 0 cparasitic c=21f
-XWOUTN_2 out2n 0 cparasitic c=21f
+
+* Extracted loads of the drawn integrator2
+* Take each node's capacitance to supplies, VCM, references and clock lines from the extracted layout, the larger side of each pair
+* Keep every coupling of 5 fF or more between the copied nodes, because the one across Cint2 is 7 % of it
+XLAYOUTBOT2P bot2p 0 cparasitic c=18f
+XLAYOUTBOT2N bot2n 0 cparasitic c=18f
+XLAYOUTDAC2P dac2p 0 cparasitic c=13f
+XLAYOUTDAC2N dac2n 0 cparasitic c=13f
+XLAYOUTTOP2P top2p 0 cparasitic c=24f
+XLAYOUTTOP2N top2n 0 cparasitic c=24f
+XLAYOUTSUM2P sum2p 0 cparasitic c=37f
+XLAYOUTSUM2N sum2n 0 cparasitic c=37f
+XLAYOUTOUT2P out2p 0 cparasitic c=31f
+XLAYOUTOUT2N out2n 0 cparasitic c=31f
+XLAYOUTCM2P cm2p 0 cparasitic c=48f
+XLAYOUTCM2N cm2n 0 cparasitic c=48f
+XLAYOUTRT2 xfia_2.rt 0 cparasitic c=21f
+XLAYOUTRB2 xfia_2.rb 0 cparasitic c=21f
+XLAYOUTSP2 xfia_2.sp 0 cparasitic c=6f
+XLAYOUTSN2 xfia_2.sn 0 cparasitic c=6f
+XLAYOUTINTP sum2p out2p cparasitic c=33f
+XLAYOUTINTN sum2n out2n cparasitic c=33f
+XLAYOUTOUT2 out2p out2n cparasitic c=28f
+XLAYOUTSAMPLEP top2p bot2p cparasitic c=16f
+XLAYOUTSAMPLEN top2n bot2n cparasitic c=16f
+XLAYOUTCMOUTP cm2p out2p cparasitic c=16f
+XLAYOUTCMOUTN cm2n out2n cparasitic c=16f
+XLAYOUTBOT2 bot2p bot2n cparasitic c=11f
+XLAYOUTCROSSP out2p sum2n cparasitic c=10f
+XLAYOUTCROSSN out2n sum2p cparasitic c=10f
+XLAYOUTCMSUMP cm2p sum2p cparasitic c=8f
+XLAYOUTCMSUMN cm2n sum2n cparasitic c=8f
+XLAYOUTTOP2 top2p top2n cparasitic c=8f
+XLAYOUTCM2 cm2p cm2n cparasitic c=7f
+XLAYOUTSUM2 sum2p sum2n cparasitic c=9f
+XLAYOUTDACCROSSP bot2p dac2n cparasitic c=5f
+XLAYOUTDACCROSSN bot2n dac2p cparasitic c=5f
+XLAYOUTRES2 xfia_2.rt xfia_2.rb cparasitic c=10f
+XLAYOUTSOURCES2 xfia_2.sp xfia_2.sn cparasitic c=5f
+XLAYOUTSPOUTN xfia_2.sp out2n cparasitic c=6f
+XLAYOUTSNOUTP xfia_2.sn out2p cparasitic c=6f
+
 XCOMPARATOR out2p out2n off decide_p decide_n vdd 0 comparator
 XFIA_2 gate2n gate2p out2p out2n on off off on vdd 0 fia wnmos=2u lnmos=6u wpmos=4u lpmos=0.5u wres=25.8u wswitch=1.5u
 

@@ -33,8 +33,9 @@ CCM2 = 400e-15
 CRES2 = 2e-12
 
 # Extracted plate loads of drawn blocks, whose schematics carry no wire loads
-# Take each plate's capacitance to supplies and clock lines from signoff extract of the drawn first integrator
-DRAWN_PLATE_LOADS = {"ip/integrator1.spice": {"top": 51e-15, "bottom": 48e-15}}
+# Take each plate's capacitance to supplies and clock lines from signoff extract of the drawn integrators
+DRAWN_PLATE_LOADS = {"ip/integrator1.spice": {"top": 51e-15, "bottom": 48e-15},
+                     "ip/fia.spice as XFIA in ip/integrator2.spice": {"top": 21e-15, "bottom": 21e-15}}
 
 # Estimated loads, which stand until the blocks are drawn
 MIM_SUBSTRATE = 0.012

@@ -29,11 +29,4 @@ XENP SP EN_B RT VDD sg13_lv_pmos w={2*wswitch} l=0.13u as={2*wswitch*0.34u} ad={
 * Use 44.7 um halves for Cres1 = 6 pF, which ends p2 at 0.73 V at ff_hot
 XCRESA RT RB cap_cmim w={wres} l={wres}
 XCRESB RB RT cap_cmim w={wres} l={wres}
-
-* Bottom-plate and wire loads
-* Scale each bottom plate as 1.2 % of its half, 18 aF per um2
-XWRT RT VSS cparasitic c={1.8e-5*wres*wres+10f}
-XWRB RB VSS cparasitic c={1.8e-5*wres*wres+10f}
-XWSP SP VSS cparasitic c=5f
-XWSN SN VSS cparasitic c=5f
 .ends fia

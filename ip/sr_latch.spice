@@ -20,8 +20,4 @@ XQN Q state_b VSS VSS sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=
 XQP Q state_b VDD VDD sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XQBN Q_B state VSS VSS sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 XQBP Q_B state VDD VDD sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-
-* Estimated wire loads
-XWSTATE state VSS cparasitic c=1f
-XWSTATEB state_b VSS cparasitic c=1f
 .ends sr_latch

@@ -4,9 +4,8 @@ from pathlib import Path
 
 import gdstk
 
-import draw
-from draw import (ACTIV, BAR, CONT, EXTBLOCK, GATPOLY, GDS_FOLDER, METAL, PAD, PITCH, PSD, ROOT, TOPVIA_SIZE, VIA,
-                  Canvas, Cap, Mos, Res, Slot, Track, device_cell, draw_band, extent, fingers, flatten, pcell,
+from draw import (CONT, EXTBLOCK, GDS_FOLDER, METAL, PAD, PITCH, PSD, ROOT, TOPVIA_SIZE, VIA,
+                  REACH, Canvas, Cap, Mos, Res, Slot, Track, draw_band, fingers, flatten, pcell,
                   read_subckts, shapes, snap)
 
 SCHEMATIC = ROOT / "ip" / "clock_generator.spice"
@@ -23,69 +22,6 @@ TONGUE = 1.64
 TOPMETAL1 = (126, 0)
 
 PORT_BANDS = {"A": ["CLK", "p1", "p1_b", "p1d", "p1d_b", "VDD", "VSS"], "B": ["p2", "p2_b", "p2d", "p2d_b"]}
-
-
-# Transistors narrower than the bars
-
-# Smallest finger height whose source and drain bars keep the Metal2 space inside the Activ
-BAR_HEIGHT = 0.94
-REACH = 1.0
-_draw_mos = draw.draw_mos
-
-
-def draw_short_mos(canvas, library, device, x_center, y_bottom, stubs):
-    """draw_mos for fingers of any height: below BAR_HEIGHT the drain strip and the gate reach up as if the finger
-    were REACH tall, so that the three bars keep their spacing."""
-    cell = device_cell(library, device)
-    active_x0, active_y0, active_x1, active_y1 = extent(cell, ACTIV)
-    height = active_y1 - active_y0
-    if height >= BAR_HEIGHT:
-        return _draw_mos(canvas, library, device, x_center, y_bottom, stubs)
-    x0 = snap(x_center - (active_x1 - active_x0) / 2 - active_x0)
-    y0 = snap(y_bottom - active_y0)
-    canvas.place(cell, x0, y0)
-
-    # Find the contact strips, which a dogbone keeps shorter than its Activ
-    strips = sorted((box for box in shapes(cell, METAL[1]) if box[1][1] - box[0][1] > 0.25), key=lambda box: box[0][0])
-    polys = sorted((box for box in shapes(cell, GATPOLY) if box[1][1] - box[0][1] > height), key=lambda box: box[0][0])
-    if len(strips) != fingers(device) + 1 or len(polys) != fingers(device):
-        raise SystemExit(f"error: {device.name} has {len(strips)} contact strips and {len(polys)} gates, not as expected")
-    bottom = y0 + active_y0
-    top = bottom + REACH
-    source_y, drain_y, gate_y = snap(bottom + 0.25 * REACH), snap(bottom + 0.75 * REACH), snap(top + 0.33)
-    left, right = stubs[0] - 0.15, stubs[-1] + 0.15
-
-    # Connect sources and drains, the drains through strips raised above Activ
-    for index, ((strip_x0, strip_y0), (strip_x1, strip_y1)) in enumerate(strips):
-        x = x0 + (strip_x0 + strip_x1) / 2
-        y = source_y if index % 2 == 0 else drain_y
-        low = min(y0 + strip_y0, y - 0.145)
-        canvas.rect(METAL[1], x - 0.105, low, x + 0.105, max(y0 + strip_y1, y + 0.145, low + 0.46))
-        canvas.via(1, x, y)
-    for y in (source_y, drain_y, gate_y):
-        canvas.horizontal(2, left, right, y, BAR)
-
-    # Raise each gate to the joining pad above the drain strips
-    for (poly_x0, _), (poly_x1, poly_y1) in polys:
-        canvas.rect(GATPOLY, x0 + poly_x0, y0 + poly_y1 - 0.05, x0 + poly_x1, top + 0.2)
-    poly_x0 = x0 + polys[0][0][0]
-    poly_x1 = x0 + polys[-1][1][0]
-    if poly_x1 - poly_x0 < 0.3:
-        middle = (poly_x0 + poly_x1) / 2
-        poly_x0, poly_x1 = middle - 0.15, middle + 0.15
-    canvas.rect(GATPOLY, poly_x0, top + 0.12, poly_x1, top + 0.48)
-    count = max(1, int((poly_x1 - poly_x0 - 0.3) / 0.4) + 1)
-    spacing = (poly_x1 - poly_x0 - 0.3) / max(count - 1, 1)
-    for index in range(count):
-        canvas.square(CONT, poly_x0 + 0.15 + index * spacing if count > 1 else (poly_x0 + poly_x1) / 2, top + 0.33, 0.16)
-    middle = (poly_x0 + poly_x1) / 2
-    canvas.rect(METAL[1], min(poly_x0, middle - 0.2), top + 0.20, max(poly_x1, middle + 0.2), top + 0.46)
-    canvas.via(1, (poly_x0 + poly_x1) / 2, gate_y)
-    return [drain_y, gate_y, source_y]
-
-
-# Install it for draw_band, which calls draw_mos by its module name
-draw.draw_mos = draw_short_mos
 
 
 # Kit cells of this block

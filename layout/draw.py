@@ -158,6 +158,12 @@ def pcell(library, device, **parameters):
     key = device + "_" + "_".join(f"{key}{value}" for key, value in sorted(parameters.items())).replace(".", "p")
     if key in _pcells:
         return _pcells[key]
+
+    # Reuse a copy that the library took from a drawn leaf
+    for cell in library.cells:
+        if cell.name == key:
+            _pcells[key] = cell
+            return cell
     path = PCELL_FOLDER / f"{key}.gds"
     if not path.exists():
         PCELL_FOLDER.mkdir(parents=True, exist_ok=True)
@@ -271,12 +277,70 @@ def terminals(device):
     return [device.drain, device.gate, device.source]
 
 
+# Transistors narrower than the bars
+
+# Smallest finger height whose source and drain bars keep the Metal2 space inside the Activ
+BAR_HEIGHT = 0.94
+REACH = 1.0
+
+
+def draw_short_mos(canvas, library, device, x_center, y_bottom, stubs):
+    """draw_mos for fingers below BAR_HEIGHT, whose drain strip and gate reach up as if the finger
+    were REACH tall, so that the three bars keep their spacing."""
+    cell = device_cell(library, device)
+    active_x0, active_y0, active_x1, active_y1 = extent(cell, ACTIV)
+    height = active_y1 - active_y0
+    x0 = snap(x_center - (active_x1 - active_x0) / 2 - active_x0)
+    y0 = snap(y_bottom - active_y0)
+    canvas.place(cell, x0, y0)
+
+    # Find the contact strips, which a dogbone keeps shorter than its Activ
+    strips = sorted((box for box in shapes(cell, METAL[1]) if box[1][1] - box[0][1] > 0.25), key=lambda box: box[0][0])
+    polys = sorted((box for box in shapes(cell, GATPOLY) if box[1][1] - box[0][1] > height), key=lambda box: box[0][0])
+    if len(strips) != fingers(device) + 1 or len(polys) != fingers(device):
+        raise SystemExit(f"error: {device.name} has {len(strips)} contact strips and {len(polys)} gates, not as expected")
+    bottom = y0 + active_y0
+    top = bottom + REACH
+    source_y, drain_y, gate_y = snap(bottom + 0.25 * REACH), snap(bottom + 0.75 * REACH), snap(top + 0.33)
+    left, right = stubs[0] - 0.15, stubs[-1] + 0.15
+
+    # Connect sources and drains, the drains through strips raised above Activ
+    for index, ((strip_x0, strip_y0), (strip_x1, strip_y1)) in enumerate(strips):
+        x = x0 + (strip_x0 + strip_x1) / 2
+        y = source_y if index % 2 == 0 else drain_y
+        low = min(y0 + strip_y0, y - 0.145)
+        canvas.rect(METAL[1], x - 0.105, low, x + 0.105, max(y0 + strip_y1, y + 0.145, low + 0.46))
+        canvas.via(1, x, y)
+    for y in (source_y, drain_y, gate_y):
+        canvas.horizontal(2, left, right, y, BAR)
+
+    # Raise each gate to the joining pad above the drain strips
+    for (poly_x0, _), (poly_x1, poly_y1) in polys:
+        canvas.rect(GATPOLY, x0 + poly_x0, y0 + poly_y1 - 0.05, x0 + poly_x1, top + 0.2)
+    poly_x0 = x0 + polys[0][0][0]
+    poly_x1 = x0 + polys[-1][1][0]
+    if poly_x1 - poly_x0 < 0.3:
+        middle = (poly_x0 + poly_x1) / 2
+        poly_x0, poly_x1 = middle - 0.15, middle + 0.15
+    canvas.rect(GATPOLY, poly_x0, top + 0.12, poly_x1, top + 0.48)
+    count = max(1, int((poly_x1 - poly_x0 - 0.3) / 0.4) + 1)
+    spacing = (poly_x1 - poly_x0 - 0.3) / max(count - 1, 1)
+    for index in range(count):
+        canvas.square(CONT, poly_x0 + 0.15 + index * spacing if count > 1 else (poly_x0 + poly_x1) / 2, top + 0.33, 0.16)
+    middle = (poly_x0 + poly_x1) / 2
+    canvas.rect(METAL[1], min(poly_x0, middle - 0.2), top + 0.20, max(poly_x1, middle + 0.2), top + 0.46)
+    canvas.via(1, (poly_x0 + poly_x1) / 2, gate_y)
+    return [drain_y, gate_y, source_y]
+
+
 def draw_mos(canvas, library, device, x_center, y_bottom, stubs):
     """Place a kit transistor with its Activ bottom at y_bottom, wire each terminal to a bar on Metal2
     across the stubs' span, and return the y of the drain, gate and source bars."""
     cell = device_cell(library, device)
     active_x0, active_y0, active_x1, active_y1 = extent(cell, ACTIV)
     height = active_y1 - active_y0
+    if height < BAR_HEIGHT:
+        return draw_short_mos(canvas, library, device, x_center, y_bottom, stubs)
     x0 = snap(x_center - (active_x1 - active_x0) / 2 - active_x0)
     y0 = snap(y_bottom - active_y0)
     canvas.place(cell, x0, y0)
@@ -315,6 +379,12 @@ def draw_mos(canvas, library, device, x_center, y_bottom, stubs):
     return [drain_y, gate_y, source_y]
 
 
+def row_height(devices):
+    """Height of a row of fingers, with room for the raised gate of any finger shorter than BAR_HEIGHT."""
+    heights = [device.width / fingers(device) for device in devices]
+    return max(heights + ([REACH] if min(heights) < BAR_HEIGHT else []))
+
+
 def draw_band(canvas, library, slots, x_start, y_start, order=None):
     """Draw one band: a substrate tap, an NMOS row, a channel of Metal2 tracks, a PMOS row and a well tap.
     order, where given, lists the tracks from the bottom, and each VSS after the first is a shield track.
@@ -337,7 +407,7 @@ def draw_band(canvas, library, slots, x_start, y_start, order=None):
 
     # Place the NMOS row
     nmos_y = tap_y + 0.5 + 0.6
-    nmos_height = max(slot.nmos.width / fingers(slot.nmos) for slot in slots if slot.nmos)
+    nmos_height = row_height([slot.nmos for slot in slots if slot.nmos])
     channel_y = snap(nmos_y + nmos_height + 0.48 + 0.45)
 
     # Order the tracks so that each shared column reaches its NMOS net below its PMOS net
@@ -380,7 +450,7 @@ def draw_band(canvas, library, slots, x_start, y_start, order=None):
         else:
             tracks[net] = track
     pmos_y = snap(channel_y + (len(order) - 1) * PITCH + 0.7)
-    pmos_height = max(slot.pmos.width / fingers(slot.pmos) for slot in slots if slot.pmos)
+    pmos_height = row_height([slot.pmos for slot in slots if slot.pmos])
 
     # Draw each column
     for slot in slots:

@@ -1,6 +1,6 @@
 # Design notes
 
-Each note records one design failure met while the modulator was built, with its cause and its fix, or says that the fix is still open. The notes on the drawn first integrator (those whose names begin with layout or integrator1-extracted) take their figures from its GDS, through the DRC, LVS and extraction of signoff/integrator1.toml and the fia_gain deck on the extracted block, made on 25 December 2026. Every figure in the other notes comes from a simulation made on the same day, or on 26 December 2026 where the note says so, with the bench that the note names, through `signoff sim` or with the same deck in ngspice by hand, on the schematic with estimated wire loads unless the note says that the run holds the extracted first integrator. The note on the common-mode budget takes its figures from the budget script's hand model. The model's figures come from the model bench, in the runs that each note names.
+Each note records one design failure met while the modulator was built, with its cause and its fix, or says that the fix is still open. The notes on the drawn first integrator (those whose names begin with layout or integrator1-extracted) take their figures from its GDS, through the DRC, LVS and extraction of signoff/integrator1.toml and the fia_gain deck on the extracted block, made on 25 December 2026. Every figure in the other notes comes from a simulation made on the same day, or on 26 December 2026 where the note says so, with the bench that the note names, through `signoff sim` or with the same deck in ngspice by hand, on the schematic with estimated wire loads unless the note says that the run holds the extracted first integrator. The notes whose names begin with comparator-layout, comparator-narrow or comparator-extracted take their figures from the drawn comparator and SR latch, through scratch DRC, LVS and extraction runs and the comparator bench on their extraction, made on 26 December 2026. The notes integrator2-extracted-loads, layout-mim-plate-inset and layout-narrow-device-bars take their figures from the drawn second integrator, through scratch DRC, LVS and extraction runs and the fia_gain and stability benches on its extraction, made on 26 December 2026. The note on the common-mode budget takes its figures from the budget script's hand model. The model's figures come from the model bench, in the runs that each note names.
 
 | Note | Status |
 |---|---|
@@ -11,8 +11,11 @@ Each note records one design failure met while the modulator was built, with its
 | clock-delay-too-long.md | fixed |
 | clock-extracted-wiring.md | fixed for timing, power open |
 | comparator-bench-dac-drift.md | open |
+| comparator-extracted-decision.md | open |
 | comparator-latch-load.md | fixed |
+| comparator-layout-loads.md | fixed |
 | comparator-memory-ff-hot.md | fixed |
+| comparator-narrow-gate.md | fixed |
 | fia-gain-nmos.md | fixed |
 | fia-gain-operating-point.md | fixed |
 | fia-gain-opposite-packet.md | open |
@@ -21,9 +24,12 @@ Each note records one design failure met while the modulator was built, with its
 | integrator1-common-mode.md | fixed |
 | integrator1-extracted-loads.md | open |
 | integrator1-layout-offset.md | fixed |
+| integrator2-extracted-loads.md | open |
 | layout-bar-short.md | fixed |
+| layout-mim-plate-inset.md | fixed |
 | layout-mim-top-plate.md | fixed |
 | layout-minimum-area.md | fixed |
+| layout-narrow-device-bars.md | fixed |
 | layout-pcell-temp-race.md | fixed |
 | layout-rppd-notches.md | fixed |
 | layout-short-fingers.md | fixed |
@@ -40,6 +46,7 @@ Each note records one design failure met while the modulator was built, with its
 | psp-switch-nan.md | superseded by phase-edge-newton.md |
 | reference-before-supply.md | open |
 | reference-timestep.md | fixed by the solver breakpoints of phase-edge-newton.md |
+| reset-buffer-case.md | fixed |
 | reset-switch-size.md | fixed |
 | stability-step-overshoot.md | fixed |
 | trapezoidal-comparator.md | fixed |
