@@ -151,6 +151,7 @@ end
 * Reset of the latch nodes
 * Read each node 1 ns before the fall of p1 in cycles 3 to 15, each after a decision
 * Compare the decide nodes and the drains with the supply, to which their switches precharge them
+* Count only a node below the rail, because an unfinished reset leaves it low while the rising strobe lifts it above
 * Report the tail's change between successive cycles apart from the faults, because it has no switch and follows the input common mode less a threshold, which moves both sides alike
 let reset_margin = 1m
 let decide_p_worst = 0
@@ -169,10 +170,10 @@ foreach cycle 3 4 5 6 7 8 9 10 11 12 13 14 15
   meas tran drain_p find v(xcomparator.drain_p) at=$&before
   meas tran drain_n find v(xcomparator.drain_n) at=$&before
   meas tran tail find v(xcomparator.tail) at=$&before
-  let decide_p_worst = max(decide_p_worst, abs(rail - decide_p))
-  let decide_n_worst = max(decide_n_worst, abs(rail - decide_n))
-  let drain_p_worst = max(drain_p_worst, abs(rail - drain_p))
-  let drain_n_worst = max(drain_n_worst, abs(rail - drain_n))
+  let decide_p_worst = max(decide_p_worst, rail - decide_p)
+  let decide_n_worst = max(decide_n_worst, rail - decide_n)
+  let drain_p_worst = max(drain_p_worst, rail - drain_p)
+  let drain_n_worst = max(drain_n_worst, rail - drain_n)
   if $cycle gt 3
     let tail_worst = max(tail_worst, abs(tail - tail_last))
   end

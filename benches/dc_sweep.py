@@ -97,7 +97,7 @@ def run_density(folder):
     line = stopped(folder)
     if line:
         raise MeasurementError(line)
-    tables = glob.glob(os.path.join(folder, "spec", BENCH, "*", "dc_sweep.txt"))
+    tables = glob.glob(os.path.join(folder, "spec", BENCH, "*", "modulator_dc.txt"))
     if len(tables) != 1:
         raise MeasurementError(f"{folder} holds {len(tables)} waveform tables, one is needed")
     table = read_table(tables[0], VECTORS)

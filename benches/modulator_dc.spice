@@ -1,5 +1,9 @@
-* Whole-modulator stimulus and measurements at +FS/4
-.param period=195.3125n start=100n cycles=452
+* Whole-modulator stimulus and measurements
+* Start the clock 3 us after the supply and the references, six time constants of the board's reference decoupling,
+* so that RESET releases the integrators at the settled common mode
+.param period=195.3125n start=3u cycles=452
+.csparam start={start}
+.csparam period={period}
 
 * Solver breakpoints at the phase edges
 * Keep every step short where the phases switch, because a longer step across the comparator's decision diverged in Newton and ngspice retried from the diverged iterate
@@ -21,10 +25,10 @@ VREFN vrefn_source 0 PWL(0 {0.3*reference_early} 50n 0.3)
 RREFN vrefn_source vrefn 50
 CBOARDN vrefn 0 10n
 
-* Input at +FS/4 through a 1 kOhm source impedance
-VINP inp_source 0 0.675
+* Input of input FS, which each deck sets, at 0.6 V common mode through a 1 kOhm source impedance
+VINP inp_source 0 {0.6 + 0.3 * input}
 RINP inp_source inp 1k
-VINN inn_source 0 0.525
+VINN inn_source 0 {0.6 - 0.3 * input}
 RINN inn_source inn 1k
 
 * Clock through a 1 kOhm source impedance with 1 ns edges
@@ -52,21 +56,21 @@ XLOAD bit 0 cparasitic c=10f
 run
 
 * Mean supply power over cycles 50 to 449
-let first = 100n + 50 * 195.3125n
-let last = 100n + 450 * 195.3125n
+let first = start + 50 * period
+let last = start + 450 * period
 meas tran supply_current avg i(VDD) from=$&first to=$&last
 meas tran supply_level avg v(vdd) from=$&first to=$&last
 let power_uw = -supply_current * supply_level * 1e6
 echo "power_uw = $&power_uw"
 
-* Peak current into the VREFP pin while the supply ramps
-meas tran reference_pin_current max i(VPINP) from=0 to=100n
+* Peak current into the VREFP pin before the clock starts
+meas tran reference_pin_current max i(VPINP) from=0 to=$&start
 let reference_current_ua = reference_pin_current * 1e6
 echo "reference_current_ua = $&reference_current_ua"
 
 * Time the edges of p1 after the edges of CLK in cycle 100, where the solver breakpoints must lie
-let clock_rise = 100n + 100 * 195.3125n + 0.5n
-let clock_fall = clock_rise + 195.3125n / 2
+let clock_rise = start + 100 * period + 0.5n
+let clock_fall = clock_rise + period / 2
 let half_supply = supply_level / 2
 meas tran p1_rise_time when v(xdut.p1)=$&half_supply rise=1 td=$&clock_rise
 meas tran p1_fall_time when v(xdut.p1)=$&half_supply fall=1 td=$&clock_fall

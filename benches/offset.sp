@@ -10,11 +10,10 @@ VDD vdd 0 PWL(0 0 50n {vdd})
 
 * References and common mode
 * The 50 Ohm resistors and 10 nF capacitors stand for the board's reference drivers and their decoupling at the pins
-* Ramp the references with VDD, because references present before the supply forward-bias the DAC drivers' PMOS into their unpowered wells
-VREFP vrefp_source 0 PWL(0 0 50n 0.9)
+VREFP vrefp_source 0 0.9
 RREFP vrefp_source vrefp 50
 CBOARDP vrefp 0 10n
-VREFN vrefn_source 0 PWL(0 0 50n 0.3)
+VREFN vrefn_source 0 0.3
 RREFN vrefn_source vrefn 50
 CBOARDN vrefn 0 10n
 XVCM vrefp vrefn vcm 0 vcm_divider

@@ -30,6 +30,12 @@ TOPVIA_SIZE = 0.42
 # Finger width limit
 FINGER_MAX = 4.0
 
+# Resistor body and MIM top plate
+POLY_SPACE = 0.4
+SALBLOCK = (28, 0)
+TONGUE = 1.64
+TOPMETAL1 = (126, 0)
+
 
 def snap(value):
     return round(value / 0.005) * 0.005
@@ -201,6 +207,56 @@ def extent(cell, layer):
     boxes = shapes(cell, layer)
     return (min(box[0][0] for box in boxes), min(box[0][1] for box in boxes),
             max(box[1][0] for box in boxes), max(box[1][1] for box in boxes))
+
+
+def resistor_cell(library, resistor, poly_space=POLY_SPACE):
+    """The kit's rppd with square contacts in place of its contact bar (bar 0) and EXTBlock over the body."""
+    if resistor.bends % 2 == 0 and resistor.bends > 0:
+        raise SystemExit(f"error: {resistor.name} has an even number of bends, which the kit's PCell draws broken")
+    source = pcell(library, "rppd", w=f"{resistor.width:g}u", l=f"{resistor.length:g}u", b=str(resistor.bends),
+                   ps=f"{poly_space:g}u")
+    name = source.name + "_bar0"
+    for cell in library.cells:
+        if cell.name == name:
+            return cell
+    cell = gdstk.Cell(name)
+    for polygon in source.polygons:
+        if (polygon.layer, polygon.datatype) != CONT:
+            cell.add(polygon.copy())
+
+    # Replace each contact bar by the row of square contacts that the PCell draws without one
+    for (x0, y0), (x1, y1) in shapes(source, CONT):
+        width = x1 - x0
+        count = max(1, int((width + 0.18) / 0.34 + 1e-6))
+        margin = (width - count * 0.34 + 0.18) / 2
+        for index in range(count):
+            left = snap(x0 + margin + index * 0.34)
+            cell.add(gdstk.rectangle((left, y0), (left + 0.16, y0 + 0.16), layer=CONT[0], datatype=CONT[1]))
+
+    # Cover the body with EXTBlock as the kit's PCell does, since Magic leaves it out
+    for (x0, y0), (x1, y1) in shapes(source, SALBLOCK):
+        cell.add(gdstk.rectangle((x0, y0), (x1, y1), layer=EXTBLOCK[0], datatype=EXTBLOCK[1]))
+
+    # Fill the notches that the PCell leaves beside its heads, under the 0.31 um that pSD and EXTBlock need
+    for layer in (PSD, EXTBLOCK):
+        boxes = sorted(box for box in shapes(cell, layer) if box[1][1] <= 0.0)
+        for (left, right) in zip(boxes, boxes[1:]):
+            gap = right[0][0] - left[1][0]
+            if 0.0 < gap < 0.31:
+                bottom, top = max(left[0][1], right[0][1]), min(left[1][1], right[1][1])
+                cell.add(gdstk.rectangle((left[1][0], bottom), (right[0][0], top), layer=layer[0], datatype=layer[1]))
+    library.add(cell)
+    return cell
+
+
+def place_resistor(canvas, cell, x_left, y_top):
+    """Place a resistor with its heads at the top; return the two head centres, first terminal on the left."""
+    (bx0, by0), (bx1, by1) = cell.bounding_box()
+    x0, y0 = snap(x_left - bx0), snap(y_top + by0)
+    canvas.cell.add(gdstk.Reference(cell, (x0, y0), x_reflection=True))
+    heads = sorted(box for box in shapes(cell, METAL[1]))
+    centres = [(snap(x0 + (hx0 + hx1) / 2), snap(y0 - (hy0 + hy1) / 2)) for (hx0, hy0), (hx1, hy1) in heads]
+    return centres, x0 + bx1
 
 
 # Drawing

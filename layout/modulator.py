@@ -80,15 +80,21 @@ def read_leaf(library, name):
     return top, ports
 
 
-def place(canvas, library, instance, name, x, y, nets, mirrored=False):
-    """Place a leaf with its origin at x, y, mirrored about its own y axis where asked."""
+def place(canvas, library, instance, name, x, y, nets, turn="none"):
+    """Place a leaf at x, y as drawn, mirrored about its own y axis (turn "mirror"), or turned a quarter clockwise
+    so that its right edge faces down (turn "down")."""
     cell, ports = read_leaf(library, name)
-    sign = -1 if mirrored else 1
-    canvas.cell.add(gdstk.Reference(cell, (snap(x), snap(y)), rotation=math.pi if mirrored else 0, x_reflection=mirrored))
+    transforms = {"none": (0.0, False, lambda px, py: (px, py)),
+                  "mirror": (math.pi, True, lambda px, py: (-px, py)),
+                  "down": (-math.pi / 2, False, lambda px, py: (py, -px))}
+    rotation, reflection, transform = transforms[turn]
+    canvas.cell.add(gdstk.Reference(cell, (snap(x), snap(y)), rotation=rotation, x_reflection=reflection))
     leaf = Leaf(instance, x, y, nets)
-    leaf.ports = {port: (snap(x + sign * px), snap(y + py)) for port, (px, py) in ports.items()}
-    (x0, y0), (x1, y1) = cell.bounding_box()
-    leaf.box = ((x + min(sign * x0, sign * x1), y + y0), (x + max(sign * x0, sign * x1), y + y1))
+    leaf.ports = {port: (snap(x + transform(px, py)[0]), snap(y + transform(px, py)[1])) for port, (px, py) in ports.items()}
+    corners = [transform(px, py) for px in (cell.bounding_box()[0][0], cell.bounding_box()[1][0])
+               for py in (cell.bounding_box()[0][1], cell.bounding_box()[1][1])]
+    leaf.box = ((x + min(c[0] for c in corners), y + min(c[1] for c in corners)),
+                (x + max(c[0] for c in corners), y + max(c[1] for c in corners)))
     missing = set(nets) - set(ports)
     if missing:
         raise SystemExit(f"error: {name} has no labels for {sorted(missing)}")
@@ -163,16 +169,17 @@ def draw_buffers(canvas, library, devices, x, y):
 
 # Top level
 
-# Bus lines from the left, with VSS shields between the integrator outputs and every clock line
+# Bus lines from the left, with VSS shields between the first integrator's outputs and every clock line
 # Keep complementary lines apart, because two lines that swing in opposite directions at once double their coupling
-BUS = ["VDD", "VSS", "INP", "INN", "VREFP", "VREFN", "vcm", "VSS", "y1p", "y1n", "VSS", "y2p", "y2n", "VSS",
+BUS = ["VDD", "VSS", "INP", "INN", "VREFP", "VREFN", "vcm", "VSS", "y1p", "y1n", "VSS",
        "d", "local_reset", "d_b", "local_reset_b", "RESET", "BIT", "VSS", "CLK",
        "p1", "p2", "p1_b", "p2_b", "p1d", "p2d", "p1d_b", "p2d_b", "VSS", "VDD"]
 WIDE_NETS = ("VREFP", "VREFN", "VDD", "VSS")
 
 # Channel tracks above the second integrator from its top edge, and below it from its bottom edge
-CHANNEL_ABOVE = ["VSS", "y1p", "VSS", "y2p", "y2n", "VSS", "vcm", "VREFP", "VREFN", "local_reset", "d_b", "local_reset_b",
-                 "VSS", "p1", "p2", "p1_b", "p2_b", "p1d", "p2d", "p1d_b", "p2d_b", "VDD"]
+# Keep the phases next to the second integrator, which shortens their bus lines and its port columns
+CHANNEL_ABOVE = ["VSS", "p1", "p2", "p1_b", "p2_b", "p1d", "p2d", "p1d_b", "p2d_b", "VSS", "y1p", "VSS", "y2p", "y2n",
+                 "VSS", "vcm", "VREFP", "VREFN", "local_reset", "d_b", "local_reset_b", "d", "VSS", "CLK", "VDD"]
 CHANNEL_BELOW = ["y1n", "VSS", "d"]
 CHANNEL_PITCH = 0.8
 
@@ -220,30 +227,29 @@ class Bus:
             self.router.vertical(3, x, min(ys) - 0.2, max(ys) + 0.2, net, width)
 
 
-def draw_channel(router, bus, leaf, order, y_start, direction):
-    """Join the leaf's ports on one edge to the bus through one Metal4 track a net, and return the far edge."""
+def draw_channel(router, bus, terminals, order, y_start, direction, shield_end):
+    """Join each terminal (net, x, y) to its net's track through a Metal3 column, and each track to the bus, with
+    Metal4 tracks one a net from y_start away from the leaf below or above; return the channel's far edge."""
     tracks = {}
     for index, net in enumerate(order):
         tracks.setdefault(net, []).append(snap(y_start + direction * index * CHANNEL_PITCH))
-    edge = leaf.box[1][1] if direction > 0 else leaf.box[0][1]
-    ports = {port: point for port, point in leaf.ports.items() if abs(point[1] - edge) < 2.0}
+    missing = {net for net, _, _ in terminals} - set(tracks)
+    if missing:
+        raise SystemExit(f"error: the channel at {y_start:.2f} has no track for {sorted(missing)}")
     for net, ys in tracks.items():
-        reach = [bus.join(net, "right", y, 4) for y in ys][-1:]
-        for port, (x, y) in ports.items():
-            if leaf.nets[port] != net:
+        # Join the bus only where the net has a line, since some nets run between channel terminals alone
+        reach = [bus.join(net, "right", y, 4) for y in ys][-1:] if net in BUS else []
+        for terminal_net, x, y in terminals:
+            if terminal_net != net:
                 continue
             router.vertical(3, x, min(y, ys[0]) - 0.2, max(y, ys[0]) + 0.2, net)
             router.stack(x, ys[0], 3, 4, net)
             reach.append(x)
 
-        # Run each shield the leaf's whole width, and every other track from the bus to its last port
+        # Run each shield the channel's whole length, and every other track from the bus to its last terminal
         for y in ys:
-            ends = reach + [leaf.box[1][0] - 1.0] if net == "VSS" else reach
+            ends = reach + [shield_end] if net == "VSS" else reach
             router.horizontal(4, min(ends) - 0.2, max(ends) + 0.2, y, net)
-    placed = {leaf.nets[port] for port in ports}
-    missing = placed - set(tracks)
-    if missing:
-        raise SystemExit(f"error: the channel at {y_start:.2f} has no track for {sorted(missing)}")
     return snap(y_start + direction * len(order) * CHANNEL_PITCH)
 
 
@@ -256,34 +262,39 @@ def build(output=OUTPUT):
     router = Router(canvas)
 
     # Place the leaves
-    def leaf(instance, x, y, mirrored=False):
+    def leaf(instance, x, y, turn="none"):
         model, nets = instances.pop(instance)
-        return place(canvas, library, instance, model, x, y, nets, mirrored)
+        return place(canvas, library, instance, model, x, y, nets, turn)
 
     first = leaf("XINT1", 0.0, 0.0)
-    column = snap(first.box[1][0] + 4.6)
-    comparator = leaf("XCOMPARATOR", column + 2.4, 22.0)
-    latch = leaf("XLATCH", comparator.box[1][0], 22.0)
-    clock = leaf("XCLOCK", column + 0.6, 75.0)
-    bus = Bus(router, snap(max(latch.box[1][0], clock.box[1][0]) + 3.0))
+
+    # Draw the buffers beside the first integrator, under its Metal4 ports, since they use no Metal4
+    print("drawing the reset and output buffers", flush=True)
+    column = snap(first.box[1][0] + 2.4)
+    buffer_tracks, _ = draw_buffers(canvas, library, devices, column, 2.0)
+    bus = Bus(router, snap(max(max(track.xs) for track in buffer_tracks) + 3.0))
     second = leaf("XINT2", bus.end + 4.0, 0.0)
 
-    # Mirror the divider above the second integrator's channel, so that its ports face the bus above the clock's
-    divider = leaf("XVCM", bus.end + 4.0 + 65.51, 126.0, mirrored=True)
+    # Stand the clock generator on the channel with its ports down, left of the second integrator's ports
+    top_ports = [point[0] for port, point in second.ports.items() if point[1] > second.box[1][1] - 2.0]
+    above = snap(second.box[1][1] + 3.0 + len(CHANNEL_ABOVE) * CHANNEL_PITCH)
+    clock = leaf("XCLOCK", second.box[0][0] + 2.0, above + 34.8, turn="down")
+    if max(point[0] for point in clock.ports.values()) > min(top_ports) - 1.0:
+        raise SystemExit("error: the clock generator's ports reach the second integrator's")
+
+    # Put the comparator and latch right of the second integrator's ports, and the divider above the clock generator
+    comparator = leaf("XCOMPARATOR", snap(max(top_ports) + 4.0), above)
+    latch = leaf("XLATCH", comparator.box[1][0], above)
+    divider = leaf("XVCM", snap(bus.end + 2.0 + 65.51), snap(clock.box[1][1] + 5.0), turn="mirror")
     if instances:
         raise SystemExit(f"error: no place for {sorted(instances)}")
+    print("joining the leaves to the bus", flush=True)
 
-    # Draw the buffers below the comparator
-    print("drawing the reset and output buffers", flush=True)
-    buffer_tracks, buffer_top = draw_buffers(canvas, library, devices, column + 0.6, 2.0)
-    if buffer_top > comparator.box[0][1] - 3.0:
-        raise SystemExit("error: the buffers reach the comparator's wiring")
+    # Carry the buffers' tracks to the bus
     for track in buffer_tracks:
-        x = bus.join(track.net, "left", track.y, 2)
-        router.horizontal(2, min(track.xs) - 0.2, x, track.y, track.net)
+        router.horizontal(2, min(track.xs) - 0.2, bus.join(track.net, "left", track.y, 2), track.y, track.net)
 
     # Bring the first integrator's ports out on Metal4
-    print("joining the leaves to the bus", flush=True)
     for port, net in first.nets.items():
         x, y = first.point(port)
 
@@ -291,37 +302,49 @@ def build(output=OUTPUT):
         canvas.square(VIA[3], x, y, 0.19)
         router.horizontal(4, x - 0.2, bus.join(net, "left", y, 4), y, net)
 
-    # Join the clock generator, the latch and the divider along Metal2
-    for side_leaf, ports, side in ((clock, clock.nets, "left"), (latch, ("Q", "Q_B"), "left"),
-                                   (divider, divider.nets, "right")):
-        for port in ports:
-            net = side_leaf.nets[port]
-            x, y = side_leaf.point(port)
-            router.horizontal(2, x, bus.join(net, side, y, 2), y, net)
+    # Join the divider along Metal2
+    for port, net in divider.nets.items():
+        x, y = divider.point(port)
+        router.horizontal(2, x, bus.join(net, "right", y, 2), y, net)
 
-    # Bridge the comparator's decisions into the latch and carry its rails out through the latch
+    # Drop the clock generator's ports into the channel, every other stub longer so that the vias stagger
+    terminals = []
+    for index, (port, (x, y)) in enumerate(sorted(clock.ports.items(), key=lambda item: item[1][0])):
+        end = snap(clock.box[0][1] - 0.8 - (index % 2) * 0.8)
+        router.vertical(2, x, end - 0.2, y + 0.15, clock.nets[port])
+        router.stack(x, end, 2, 3, clock.nets[port])
+        terminals.append((clock.nets[port], x, end))
+
+    # Bridge the comparator's decisions into the latch
     for port in ("OUTP", "OUTN"):
         x, y = comparator.point(port)
         router.horizontal(2, x - 0.3, x + 0.6, y, comparator.nets[port])
-    for port in ("VDD", "VSS"):
-        _, y = comparator.point(port)
-        router.horizontal(2, latch.box[1][0] - 0.5, bus.join(port, "left", y, 2), y, port)
 
-    # Take the comparator's inputs round its left side and under it, and its clock over it, apart from the inputs
+    # Step the comparator's inputs out to its left and the latch's outputs and rails out to its right
     for index, port in enumerate(("INN", "INP", "CLK")):
         x, y = comparator.point(port)
-        net = comparator.nets[port]
-        riser = snap(comparator.box[0][0] - 0.8 - index * 0.8)
-        turn = snap(comparator.box[0][1] - 1.0 - index * 0.8) if port != "CLK" else snap(comparator.box[1][1] + 1.0)
-        router.horizontal(2, riser, x + 0.2, y, net)
-        router.stack(riser, y, 2, 3, net)
-        router.vertical(3, riser, min(y, turn), max(y, turn), net)
-        router.stack(riser, turn, 2, 3, net)
-        router.horizontal(2, riser, bus.join(net, "left", turn, 2), turn, net)
+        column_x = snap(comparator.box[0][0] - 0.8 - index * 0.8)
+        router.horizontal(2, column_x, x + 0.2, y, comparator.nets[port])
+        router.stack(column_x, y, 2, 3, comparator.nets[port])
+        terminals.append((comparator.nets[port], column_x, y))
+    for index, port in enumerate(("Q", "Q_B", "VDD", "VSS")):
+        x, y = latch.point(port) if port in ("Q", "Q_B") else (latch.box[1][0] - 0.3, comparator.point(port)[1])
+        column_x = snap(latch.box[1][0] + 0.8 + index * 0.8)
+        router.horizontal(2, x - 0.2, column_x, y, latch.nets[port] if port in latch.nets else port)
+        router.stack(column_x, y, 2, 3, latch.nets[port] if port in latch.nets else port)
+        terminals.append((latch.nets[port] if port in latch.nets else port, column_x, y))
 
-    # Run the second integrator's ports into channels of Metal4 tracks above and below it, one track a net
-    channel_top = draw_channel(router, bus, second, CHANNEL_ABOVE, second.box[1][1] + 1.5, 1)
-    draw_channel(router, bus, second, CHANNEL_BELOW, second.box[0][1] - 1.5, -1)
+    # Run every port on the channel's edges into Metal4 tracks, one a net, and on to the bus
+    for port, (x, y) in second.ports.items():
+        if y > second.box[1][1] - 2.0:
+            terminals.append((second.nets[port], x, y))
+    below = [(second.nets[port], x, y) for port, (x, y) in second.ports.items() if y < second.box[0][1] + 2.0]
+    shield_end = max(second.box[1][0], latch.box[1][0] + 4.0) - 1.0
+    channel_top = draw_channel(router, bus, terminals, CHANNEL_ABOVE, second.box[1][1] + 1.5, 1, shield_end)
+    if channel_top > above - 0.8:
+        raise SystemExit("error: the channel reaches the leaves above it")
+    draw_channel(router, bus, below, CHANNEL_BELOW, second.box[0][1] - 1.5, -1, second.box[1][0] - 1.0)
+    channel_top = max(channel_top, divider.box[1][1])
 
     # Frame everything in the supply ring, VDD inside and VSS outside
     print("drawing the supply ring and the pins", flush=True)

@@ -1,12 +1,14 @@
-# First integrator picture
+# Layout picture
 import os
 import sys
 
 import pya
 
+# Take the cell from -rd cell=NAME, the first integrator by default
+name = globals().get("cell", "integrator1")
 root = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
-layout_file = os.path.join(root, "build", "gds", "integrator1.gds")
-image_file = os.path.join(root, "doc", "integrator1_layout.png")
+layout_file = os.path.join(root, "build", "gds", f"{name}.gds")
+image_file = os.path.join(root, "doc", f"{name}_layout.png")
 properties = os.path.join(os.environ.get("PDK_ROOT", ""), "ihp-sg13g2", "libs.tech", "klayout", "tech", "sg13g2.lyp")
 
 # Check the inputs
@@ -31,6 +33,9 @@ for layer in view.each_layer():
         layer.visible = False
 view.zoom_fit()
 
-# Write a small picture
-view.save_image(image_file, 900, 1040)
+# Write a small picture in the layout's proportions
+box = view.active_cellview().cell.bbox()
+width = 900
+height = max(200, round(width * box.height() / max(box.width(), 1)))
+view.save_image(image_file, width, height)
 print(f"wrote {image_file}", flush=True)

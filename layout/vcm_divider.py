@@ -5,9 +5,8 @@ from pathlib import Path
 
 import gdstk
 
-from clock_generator import TONGUE, TOPMETAL1, resistor_cell
-from draw import (GDS_FOLDER, METAL, PAD, PITCH, ROOT, TOPVIA_SIZE, VIA, Canvas, Cap, Res, Track, flatten, pcell,
-                  read_subckts, shapes, snap)
+from draw import (GDS_FOLDER, METAL, PAD, PITCH, ROOT, TONGUE, TOPMETAL1, TOPVIA_SIZE, VIA, Canvas, Cap, Res, Track,
+                  flatten, pcell, read_subckts, resistor_cell, shapes, snap)
 
 SCHEMATIC = ROOT / "ip" / "vcm_divider.spice"
 OUTPUT = GDS_FOLDER / "vcm_divider.gds"
