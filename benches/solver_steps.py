@@ -13,11 +13,11 @@ FALL_NS = 0.5 + PERIOD_NS / 2
 SPACING_NS = 0.2
 
 # Windows after each edge of CLK that hold the fall and the rise of p1 at every sign-off corner and crossing
-WINDOWS_NS = ((FALL_NS + 1.5, FALL_NS + 7.0), (RISE_NS + 4.5, RISE_NS + 14.5))
+WINDOWS_NS = ((FALL_NS + 0.6, FALL_NS + 4.8), (RISE_NS + 2.9, RISE_NS + 10.2))
 OUTPUT = os.path.join(os.path.dirname(os.path.abspath(__file__)), "solver_steps.spice")
 
 # Fall and rise of p1 after the fall and the rise of CLK in the whole modulator at each sign-off corner's supply
-CORNER_EDGES_NS = {1.08: (6.0, 13.3), 1.2: (3.7, 8.2), 1.32: (2.7, 5.8)}
+CORNER_EDGES_NS = {1.08: (3.8, 9.1), 1.2: (2.3, 5.6), 1.32: (1.7, 4.0)}
 CORNER_REACH_NS = 1.0
 CORNER_OUTPUT = os.path.join(os.path.dirname(os.path.abspath(__file__)), "solver_steps_corner.spice")
 

@@ -19,7 +19,7 @@ XNOR2PA nor2_stack clock_buffer VDD VDD sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.
 XNOR2PB nor2 p1d nor2_stack VDD sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
 * Delay the gap by RC
-* Make each gap section 26 kOhm and 15 fF, which with the rppd's own capacitance and the 25 to 30 fF of drawn wiring keeps p1d to p2 above td + 1 ns at ff_hot
+* Make each gap section 26 kOhm and 15 fF, which with the rppd's own capacitance and about 6 fF of drawn wiring keeps p1d to p2 above td + 1 ns at ff_hot
 * Bend each gap resistor five times into six 7.545 um stripes, 50 um of effective length
 XGAP1R nor1 gap1 VSS rppd w=0.5u l=7.545u b=5 ps=0.4u
 XGAP1C gap1 VSS cap_cmim w=3.1u l=3.1u
@@ -54,13 +54,13 @@ XP2BP p2_b sharp2 VDD VDD sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u p
 
 * Delay each phase by RC
 * Tap the delay ahead of the phase drivers, so that the delayed path repeats their delay and td is mostly RC
-* Make each delay section 17 kOhm and 4 fF, which with the rppd's own capacitance, the 18 to 24 fF of drawn wiring and two inverters gives td of about 1 ns at tt
-* Size both sections on the extracted layout, because its wiring outweighs both MIM capacitors and the schematic alone runs fast
-* Bend each delay resistor three times into four 7.54 um stripes, 33 um of effective length
-XLATE1R sharp1 late1 VSS rppd w=0.5u l=7.54u b=3 ps=0.4u
-XLATE1C late1 VSS cap_cmim w=1.6u l=1.6u
-XLATE2R sharp2 late2 VSS rppd w=0.5u l=7.54u b=3 ps=0.4u
-XLATE2C late2 VSS cap_cmim w=1.6u l=1.6u
+* Make each delay section about 12 fF of MIM, which with the rppd's own capacitance, about 6 fF of drawn wiring and two inverters gives td of about 1 ns at tt
+* Size both sections on the extracted layout, because its wiring is about a third of each node
+* Bend each delay resistor three times into four 12 um stripes, about 50 um of effective length
+XLATE1R sharp1 late1 VSS rppd w=0.5u l=12u b=3 ps=0.4u
+XLATE1C late1 VSS cap_cmim w=2.8u l=2.8u
+XLATE2R sharp2 late2 VSS rppd w=0.5u l=12u b=3 ps=0.4u
+XLATE2C late2 VSS cap_cmim w=2.8u l=2.8u
 
 * Sharpen the delayed edge
 XDELAY1AN delay1_b late1 VSS VSS sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u

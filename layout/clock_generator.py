@@ -1,80 +1,86 @@
 # Clock generator layout
+import math
 import sys
 from pathlib import Path
 
 import gdstk
 
-from draw import (CONT, EXTBLOCK, GDS_FOLDER, METAL, PAD, PITCH, PSD, ROOT, TOPVIA_SIZE, VIA,
-                  REACH, Canvas, Cap, Mos, Res, Slot, Track, draw_band, fingers, flatten, pcell,
-                  read_subckts, shapes, snap)
+from draw import (ACTIV, GDS_FOLDER, METAL, NWELL, PAD, POLY_SPACE, PSD, ROOT, TONGUE, TOPMETAL1, TOPVIA_SIZE, VIA, Canvas,
+                  Cap, Mos, Res, Slot, Track, device_cell, draw_mos, extent, flatten, pcell, place_resistor, read_subckts,
+                  resistor_cell, row_height, snap, terminals)
 
 SCHEMATIC = ROOT / "ip" / "clock_generator.spice"
 OUTPUT = GDS_FOLDER / "clock_generator.gds"
 TOP = "clock_generator"
 
-# Resistor geometry
-POLY_SPACE = 0.4
-RESISTOR_GAP = 0.6
-SALBLOCK = (28, 0)
+# Track pitch in the rows, wider than the 0.6 um routing pitch to cut the coupling between switching nets
+TRACK_PITCH = 0.9
+SLOT_WIDTH = 1.8
+PASS_WIDTH = 1.2
+ROW_GAP = 0.8
 
-# Tongue from a MIM top plate out to its Metal5 island
-TONGUE = 1.64
-TOPMETAL1 = (126, 0)
+# Resistor spacing
+RESISTOR_GAP = 0.8
 
-PORT_BANDS = {"A": ["CLK", "p1", "p1_b", "p1d", "p1d_b", "VDD", "VSS"], "B": ["p2", "p2_b", "p2d", "p2d_b"]}
+# Rows from the bottom, each with its slots from the left as (NMOS, PMOS) names and its hand-chosen track of each net
+# Nets marked "left" come in from the resistor heads, nets marked "right" go out to a trunk or a port, and "ports"
+# names the row whose track carries each port's label
+ROWS = {
+    "B2": {
+        "slots": [("XDELAY2AN", "XDELAY2AP"), ("XDELAY2BN", "XDELAY2BP"), ("XDELAY2CN", "XDELAY2CP"),
+                  ("XP2DBN", "XP2DBP"), ("XP2DN", "XP2DP"), ("XSHARP2CN", "XSHARP2CP"), ("XP2BN", "XP2BP"),
+                  ("XP2N", "XP2P")],
+        "tracks": {"late2": 0, "delay_drive2_b": 0, "drive2_b": 0, "sharp2": 1, "p2": 1, "delay2_b": 2, "p2_b": 2,
+                   "delay2": 3, "p2d": 3, "p2d_b": 4},
+        "left": ["late2", "sharp2"],
+        "right": ["p2", "p2_b", "p2d", "p2d_b"],
+        "ports": ["p2", "p2_b", "p2d", "p2d_b"],
+    },
+    "F2": {
+        "slots": [("XSHARP2AN", "XSHARP2AP"), ("XSHARP2BN", "XSHARP2BP"), ("XNOR2NA", "XNOR2PA"),
+                  ("XNOR2NB", "XNOR2PB"), ("XCLOCKIN", "XCLOCKIP")],
+        "tracks": {"gap2": 0, "clock_buffer": 0, "sharp2_b": 1, "p1d": 1, "nor2": 2, "clock_bar": 2, "sharp2": 3,
+                   "nor2_stack": 3},
+        "left": ["gap2", "nor2", "sharp2"],
+        "right": ["p1d", "clock_bar"],
+        "ports": [],
+    },
+    "F1": {
+        "slots": [("XSHARP1AN", "XSHARP1AP"), ("XSHARP1BN", "XSHARP1BP"), ("XNOR1NA", "XNOR1PA"),
+                  ("XNOR1NB", "XNOR1PB"), ("XCLOCKBN", "XCLOCKBP")],
+        "tracks": {"gap1": 0, "clock_bar": 0, "sharp1_b": 1, "p2d": 1, "nor1": 2, "sharp1": 3, "nor1_stack": 3,
+                   "CLK": 3},
+        "left": ["gap1", "nor1", "sharp1"],
+        "right": ["p2d", "clock_bar", "CLK"],
+        "ports": ["CLK"],
+    },
+    "B1": {
+        "slots": [("XDELAY1AN", "XDELAY1AP"), ("XDELAY1BN", "XDELAY1BP"), ("XDELAY1CN", "XDELAY1CP"),
+                  ("XP1DBN", "XP1DBP"), ("XP1DN", "XP1DP"), ("XSHARP1CN", "XSHARP1CP"), ("XP1BN", "XP1BP"),
+                  ("XP1N", "XP1P")],
+        "tracks": {"late1": 0, "delay_drive1_b": 0, "drive1_b": 0, "sharp1": 1, "p1": 1, "delay1_b": 2, "p1_b": 2,
+                   "delay1": 3, "p1d": 3, "p1d_b": 4},
+        "left": ["late1", "sharp1"],
+        "right": ["p1", "p1_b", "p1d", "p1d_b"],
+        "ports": ["p1", "p1_b", "p1d", "p1d_b"],
+    },
+}
+
+# Trunks right of the rows, in um from the rows' right end: supplies first, then the nets that change row
+TRUNKS = {"VSS": 0.6, "VDD": 1.6, "clock_bar": 2.8, "p1d": 4.0, "p2d": 5.2}
+EDGE = 6.0
+
+# Resistors from the left, heads up; phase 1 heads rise to rows F1 and B1, phase 2 heads drop to rows F2 and B2
+RESISTORS = ["XGAP1R", "XGAP2R", "XLATE1R", "XLATE2R"]
+HEAD_ROWS = {"nor1": ["F1"], "gap1": ["F1"], "sharp1": ["F1", "B1"], "late1": ["B1"],
+             "nor2": ["F2"], "gap2": ["F2"], "sharp2": ["F2", "B2"], "late2": ["B2"]}
+
+# Capacitors on the node that each one loads, phase 1 above the heads and phase 2 below
+CAPACITORS = {"XGAP1C": 1, "XLATE1C": 1, "XGAP2C": -1, "XLATE2C": -1}
+CAP_OFFSET = 2.6
 
 
 # Kit cells of this block
-
-def resistor_cell(library, resistor, poly_space=POLY_SPACE):
-    """The kit's rppd with square contacts in place of its contact bar (bar 0) and EXTBlock over the body."""
-    if resistor.bends % 2 == 0 and resistor.bends > 0:
-        raise SystemExit(f"error: {resistor.name} has an even number of bends, which the kit's PCell draws broken")
-    source = pcell(library, "rppd", w=f"{resistor.width:g}u", l=f"{resistor.length:g}u", b=str(resistor.bends),
-                   ps=f"{poly_space:g}u")
-    name = source.name + "_bar0"
-    for cell in library.cells:
-        if cell.name == name:
-            return cell
-    cell = gdstk.Cell(name)
-    for polygon in source.polygons:
-        if (polygon.layer, polygon.datatype) != CONT:
-            cell.add(polygon.copy())
-
-    # Replace each contact bar by the row of square contacts that the PCell draws without one
-    for (x0, y0), (x1, y1) in shapes(source, CONT):
-        width = x1 - x0
-        count = max(1, int((width + 0.18) / 0.34 + 1e-6))
-        margin = (width - count * 0.34 + 0.18) / 2
-        for index in range(count):
-            left = snap(x0 + margin + index * 0.34)
-            cell.add(gdstk.rectangle((left, y0), (left + 0.16, y0 + 0.16), layer=CONT[0], datatype=CONT[1]))
-
-    # Cover the body with EXTBlock as the kit's PCell does, since Magic leaves it out
-    for (x0, y0), (x1, y1) in shapes(source, SALBLOCK):
-        cell.add(gdstk.rectangle((x0, y0), (x1, y1), layer=EXTBLOCK[0], datatype=EXTBLOCK[1]))
-
-    # Fill the notches that the PCell leaves beside its heads, under the 0.31 um that pSD and EXTBlock need
-    for layer in (PSD, EXTBLOCK):
-        boxes = sorted(box for box in shapes(cell, layer) if box[1][1] <= 0.0)
-        for (left, right) in zip(boxes, boxes[1:]):
-            gap = right[0][0] - left[1][0]
-            if 0.0 < gap < 0.31:
-                bottom, top = max(left[0][1], right[0][1]), min(left[1][1], right[1][1])
-                cell.add(gdstk.rectangle((left[1][0], bottom), (right[0][0], top), layer=layer[0], datatype=layer[1]))
-    library.add(cell)
-    return cell
-
-
-def place_resistor(canvas, cell, x_left, y_top):
-    """Place a resistor with its heads at the top; return the two head centres, first terminal on the left."""
-    (bx0, by0), (bx1, by1) = cell.bounding_box()
-    x0, y0 = snap(x_left - bx0), snap(y_top + by0)
-    canvas.cell.add(gdstk.Reference(cell, (x0, y0), x_reflection=True))
-    heads = sorted(box for box in shapes(cell, METAL[1]))
-    centres = [(snap(x0 + (hx0 + hx1) / 2), snap(y0 - (hy0 + hy1) / 2)) for (hx0, hy0), (hx1, hy1) in heads]
-    return centres, x0 + bx1
-
 
 def draw_capacitor(canvas, library, device, x, y):
     """One cap_cmim with its MIM's lower left corner at (x, y), its top plate taken out to the right on a Metal5
@@ -96,38 +102,100 @@ def draw_capacitor(canvas, library, device, x, y):
     return (island, middle), plate
 
 
-# Top level
+# Device rows
 
-def band_slots(mos, side):
-    """One phase's band: its clock inverter, NOR gate, sharpening chain, drivers, delay chain and delayed drivers."""
-    clock = {"1": "XCLOCKB", "2": "XCLOCKI"}[side]
-
-    def pair(name):
-        return Slot(mos.pop(f"{name}N"), mos.pop(f"{name}P"))
-
-    slots = [Slot(tap=True), pair(clock)]
-    slots.append(Slot(mos.pop(f"XNOR{side}NA"), mos.pop(f"XNOR{side}PA")))
-    slots.append(Slot(mos.pop(f"XNOR{side}NB"), mos.pop(f"XNOR{side}PB")))
-    for stage in "ABC":
-        slots.append(pair(f"XSHARP{side}{stage}"))
-    slots += [pair(f"XP{side}"), pair(f"XP{side}B")]
-    for stage in "ABC":
-        slots.append(pair(f"XDELAY{side}{stage}"))
-    slots += [pair(f"XP{side}D"), pair(f"XP{side}DB"), Slot(tap=True)]
+def row_slots(mos, names):
+    """A leading empty slot for the VSS strap of the capacitors, then one slot for each named pair."""
+    slots = [Slot(tap=True)]
+    for nmos, pmos in names:
+        slots.append(Slot(mos.pop(nmos), mos.pop(pmos)))
     return slots
 
 
-def order_trunks(nets):
-    """Trunks of the p1 side on the left and of the p2 side on the right, with the shared nets between them."""
-    first = ["nor1", "gap1", "late1", "sharp1"]
-    second = ["sharp2", "late2", "gap2", "nor2"]
-    middle = ["clock_bar", "p2d", "VSS", "VDD", "p1d", "clock_buffer"]
-    ordered = first + middle + second
-    unknown = set(nets) - set(ordered)
-    if unknown:
-        raise SystemExit(f"error: no trunk place for {sorted(unknown)}")
-    return [net for net in ordered if net in nets]
+def draw_row(canvas, library, slots, x_start, x_end, y_start, assignment):
+    """Draw one row: a substrate tap, an NMOS row, a channel of Metal2 tracks at TRACK_PITCH, a PMOS row and a well tap.
+    Each source on a supply goes straight to its tap, so the channel holds signal nets only, on the tracks that
+    assignment gives. Returns the tracks, the tap heights and the row's top edge."""
+    # Size the slots
+    x = x_start
+    for slot in slots:
+        if slot.tap:
+            slot.width = PASS_WIDTH
+        else:
+            active = [extent(device_cell(library, device), ACTIV) for device in (slot.nmos, slot.pmos)]
+            slot.width = snap(max([SLOT_WIDTH] + [box[2] - box[0] + 0.7 for box in active]))
+        slot.x = x
+        x += slot.width
+    if x > x_end:
+        raise SystemExit(f"error: a row ends at {x:.2f} um, past its tap end at {x_end:.2f} um")
+    length = snap(x_end - x_start)
 
+    # Place the substrate tap
+    tap_y = y_start
+    canvas.place(pcell(library, "ptap1", w="0.5u", l=f"{length:g}u"), x_start + length, tap_y, rotation=math.pi / 2)
+
+    # Lay out the channel
+    nmos_y = tap_y + 0.5 + 0.6
+    devices = [slot for slot in slots if not slot.tap]
+    nmos_height = row_height([slot.nmos for slot in devices])
+    channel_y = snap(nmos_y + nmos_height + 0.48 + 0.45)
+    tracks = {net: Track(net, 2, snap(channel_y + index * TRACK_PITCH)) for net, index in assignment.items()}
+    pmos_y = snap(channel_y + max(assignment.values()) * TRACK_PITCH + 0.7)
+    pmos_height = row_height([slot.pmos for slot in devices])
+    psd_top = pmos_y + pmos_height + 0.48 + 0.3
+    ntap_y = snap(psd_top + 0.4)
+
+    # Draw each column, taking supply sources to the taps
+    for slot in devices:
+        columns = [snap(slot.x + 0.3 + index * (slot.width - 0.6) / 2) for index in range(3)]
+        bars = draw_mos(canvas, library, slot.nmos, slot.x + slot.width / 2, nmos_y, columns)
+        for x, y, net in zip(columns, bars, terminals(slot.nmos)):
+            if net == "VSS":
+                canvas.rect(METAL[1], x - 0.15, tap_y + 0.1, x + 0.15, tap_y + 0.4)
+                canvas.stack(x, tap_y + 0.25, 1, 2)
+                canvas.vertical(2, x, tap_y + 0.25, y + 0.13)
+                continue
+            canvas.via(2, x, y)
+            canvas.vertical(3, x, y - 0.15, tracks[net].y + 0.15)
+            canvas.via(2, x, tracks[net].y)
+            tracks[net].xs.append(x)
+        bars = draw_mos(canvas, library, slot.pmos, slot.x + slot.width / 2, pmos_y, columns)
+        for x, y, net in zip(columns, bars, terminals(slot.pmos)):
+            canvas.via(2, x, y)
+            if net == "VDD":
+                canvas.vertical(3, x, y - 0.15, ntap_y + 0.5)
+                canvas.stack(x, ntap_y + 0.5, 1, 3)
+                continue
+            canvas.vertical(3, x, tracks[net].y - 0.15, y + 0.15)
+            canvas.via(2, x, tracks[net].y)
+            tracks[net].xs.append(x)
+
+    # Check that every column reaches its NMOS net below its PMOS net
+    for slot in devices:
+        for low, high in zip(terminals(slot.nmos), terminals(slot.pmos)):
+            if low != high and low != "VSS" and high != "VDD" and tracks[low].y >= tracks[high].y:
+                raise SystemExit(f"error: {slot.nmos.name} reaches {low} above {high} of {slot.pmos.name}")
+
+    # Cover the PMOS row with pSD and NWell, then tap the well
+    canvas.rect(PSD, x_start - 0.35, pmos_y - 0.35, x_end + 0.35, psd_top)
+    canvas.place(pcell(library, "ntap1", w="1u", l=f"{length:g}u"), x_start + length, ntap_y, rotation=math.pi / 2)
+    canvas.rect(NWELL, x_start - 0.6, pmos_y - 0.6, x_end + 0.6, ntap_y + 1.0 + 0.3)
+    return tracks, tap_y + 0.25, ntap_y + 0.5, ntap_y + 1.0 + 0.3
+
+
+def check_tracks(name, tracks):
+    """Stop if two nets on one track come closer than the Metal2 space allows."""
+    levels = {}
+    for track in tracks.values():
+        levels.setdefault(track.y, []).append((min(track.xs) - 0.2, max(track.xs) + 0.2, track.net))
+    for spans in levels.values():
+        spans.sort()
+        for (_, first_end, first), (second_start, _, second) in zip(spans, spans[1:]):
+            if second_start - first_end < 0.3:
+                raise SystemExit(f"error: row {name} puts {first} and {second} on one track too close together")
+
+
+# Top level
 
 def build(schematic=SCHEMATIC, output=OUTPUT):
     print(f"reading {schematic}", flush=True)
@@ -148,128 +216,142 @@ def build(schematic=SCHEMATIC, output=OUTPUT):
 
     library = gdstk.Library(unit=1e-6, precision=1e-9)
     canvas = Canvas(library, TOP)
-    slots = {"A": band_slots(mos, "1"), "B": band_slots(mos, "2")}
+    slots = {name: row_slots(mos, row["slots"]) for name, row in ROWS.items()}
     if mos:
         raise SystemExit(f"error: no place for {sorted(mos)}")
 
-    # Check that each row is at least REACH tall, since the raised gates of the short fingers assume it
-    for band in slots.values():
-        for kind in ("nmos", "pmos"):
-            tallest = max(getattr(slot, kind).width / fingers(getattr(slot, kind)) for slot in band if not slot.tap)
-            if tallest < REACH:
-                raise SystemExit(f"error: a {kind} row is only {tallest} um tall, under the raised gates")
-
-    # Place the resistors side by side, matched pairs in one orientation
+    # Measure the resistor column
     print("drawing the resistors", flush=True)
-    order = ["XGAP1R", "XGAP2R", "XLATE1R", "XLATE2R"]
-    cells = [resistor_cell(library, resistors.pop(name)) for name in order]
-    if resistors:
-        raise SystemExit(f"error: no place for {sorted(resistors)}")
-    height = max(cell.bounding_box()[1][1] - cell.bounding_box()[0][1] for cell in cells)
-    resistor_top = snap(height)
-    heads = []
+    cells = [resistor_cell(library, resistors[name]) for name in RESISTORS]
+    if set(resistors) != set(RESISTORS):
+        raise SystemExit(f"error: no place for {sorted(set(resistors) - set(RESISTORS))}")
+    widths = [cell.bounding_box()[1][0] - cell.bounding_box()[0][0] for cell in cells]
+    heights = [cell.bounding_box()[1][1] - cell.bounding_box()[0][1] for cell in cells]
+    column_right = snap(sum(widths) + RESISTOR_GAP * (len(cells) - 1))
+    strap_x = snap(column_right + 1.8)
+    row_start = snap(strap_x - PASS_WIDTH / 2)
+    row_end = snap(row_start + max(sum(SLOT_WIDTH if pair else PASS_WIDTH for pair in [None] + row["slots"])
+                                   for row in ROWS.values()))
+    tap_end = snap(row_end + TRUNKS["VDD"] + 0.6)
+    trunk_x = {net: snap(row_end + offset) for net, offset in TRUNKS.items()}
+    edge = snap(row_end + EDGE)
+
+    # Draw the rows from the bottom
+    print("drawing the device rows", flush=True)
+    tracks, taps = {}, {}
+    y = 0.0
+    for name, row in ROWS.items():
+        tracks[name], ptap_y, ntap_y, y = draw_row(canvas, library, slots[name], row_start, tap_end, y, row["tracks"])
+        taps[name] = (ptap_y, ntap_y)
+        y = snap(y + ROW_GAP)
+        print(f"row {name}: {len(slots[name]) - 1} slots, tracks from y = {min(t.y for t in tracks[name].values()):.2f} um",
+              flush=True)
+    top = y - ROW_GAP
+
+    # Place the resistors with their heads just under row F1
+    head_y_target = snap(taps["F1"][0] - 0.6)
+    heads = {}
     x = 0.0
-    for name, cell in zip(order, cells):
-        device = next(device for device in devices if device.name == name)
-        centres, right = place_resistor(canvas, cell, x, resistor_top)
-        heads += [(device.first, centres[0]), (device.second, centres[1])]
+    for name, cell, height in zip(RESISTORS, cells, heights):
+        device = resistors[name]
+        centres, right = place_resistor(canvas, cell, x, head_y_target + 0.3)
+        heads[device.first], heads[device.second] = centres
         x = snap(right + RESISTOR_GAP)
-    resistor_right = x - RESISTOR_GAP
+    print(f"resistor heads at y = {heads['nor1'][1]:.2f} um, column {column_right:.2f} um wide", flush=True)
 
-    # Draw the bands above the channel of the resistor heads
-    print("drawing the transistor bands", flush=True)
-    head_y = heads[0][1][1]
-    channel_y = snap(head_y + 0.7)
-    band_tracks = {}
-    y = snap(channel_y + (len(heads) - 1) * PITCH + 0.8)
-    band_bottom = y
-    band_right = 0.0
-    for band in ("B", "A"):
-        tracks, y = draw_band(canvas, library, slots[band], 0.0, y)
-        band_tracks[band] = tracks
-        band_right = max(band_right, max(slot.x + slot.width for slot in slots[band]))
-        y = snap(y + 0.8)
-    trunk_x0 = snap(band_right + 0.9)
+    # Take each head to its row tracks, up for phase 1 and down for phase 2
+    for net, rows in HEAD_ROWS.items():
+        head_x, head_y = heads[net]
+        canvas.via(1, head_x, head_y)
+        canvas.square(METAL[2], head_x, head_y, PAD)
+        canvas.via(2, head_x, head_y)
+        canvas.square(METAL[3], head_x, head_y, PAD)
+        ys = [tracks[row][net].y for row in rows]
+        canvas.vertical(3, head_x, min(ys + [head_y]) - 0.15, max(ys + [head_y]) + 0.15)
+        for row in rows:
+            canvas.via(2, head_x, tracks[row][net].y)
+            tracks[row][net].xs.append(head_x)
 
-    # Take each head up to its own track, lowest for the heads under the trunks so that no trunk comes down onto them
-    channel = []
-    for index, (net, (head_x, y)) in enumerate(sorted(heads, key=lambda head: head[1][0] < trunk_x0 - 0.6)):
-        track = Track(net, 2, snap(channel_y + index * PITCH), [head_x])
-        canvas.via(1, head_x, y)
-        canvas.square(METAL[2], head_x, y, PAD)
-        canvas.via(2, head_x, y)
-        canvas.square(METAL[3], head_x, y, PAD)
-        canvas.vertical(3, head_x, y, track.y + 0.15)
-        canvas.via(2, head_x, track.y)
-        channel.append(track)
-
-    # Put the capacitors over the bands, against the trunks
+    # Put each capacitor on its node's riser
     print("drawing the capacitors", flush=True)
-    cap_tracks = []
-    cap_x = snap(band_right - 2.4)
-    cap_y = snap(band_bottom + 1.0)
-    for name in ("XGAP1C", "XLATE1C", "XLATE2C", "XGAP2C"):
+    buses = {}
+    for name, side in CAPACITORS.items():
         device = caps.pop(name)
         if device.bottom != "VSS":
             raise SystemExit(f"error: {name} has its bottom plate on {device.bottom}, which the layout ties to VSS")
-        (top_x, top_y), (plate_x, plate_y) = draw_capacitor(canvas, library, device, cap_x - device.size, cap_y + 0.6)
-        cap_tracks += [Track(device.top, 4, top_y, [top_x]), Track("VSS", 4, plate_y, [plate_x])]
-        cap_y = snap(cap_y + device.size + 1.2 + 1.2)
+        riser_x, head_y = heads[device.top]
+        middle = snap(head_y + side * CAP_OFFSET)
+        (island_x, island_y), plate = draw_capacitor(canvas, library, device, snap(riser_x - 1.21 - device.size),
+                                                     snap(middle - device.size / 2))
+        canvas.via(3, island_x, island_y)
+        canvas.square(METAL[3], island_x, island_y, PAD)
+        buses.setdefault(side, []).append(plate)
     if caps:
         raise SystemExit(f"error: no place for {sorted(caps)}")
 
-    # Give each net that leaves its region a trunk on Metal3
-    regions = [channel, band_tracks["B"], band_tracks["A"], cap_tracks]
-    seen = {}
-    for index, region in enumerate(regions):
-        for track in region:
-            seen.setdefault(track.net, set()).add(index)
-    trunk_nets = order_trunks([net for net, places in seen.items() if len(places) > 1])
-    trunk_x = {net: snap(trunk_x0 + index * PITCH) for index, net in enumerate(trunk_nets)}
-    edge = snap(trunk_x0 + len(trunk_nets) * PITCH + 0.3)
-    reach = {net: [] for net in trunk_nets}
+    # Join the bottom plates on Metal4 and strap them to row F1's substrate tap
+    for side, plates in buses.items():
+        bus_y = plates[0][1]
+        if any(abs(plate[1] - bus_y) > 1e-6 for plate in plates):
+            raise SystemExit("error: the bottom plates of one phase are not level")
+        canvas.horizontal(4, min(plate[0] for plate in plates) - 0.2, strap_x + 0.2, bus_y)
+        canvas.via(3, strap_x, bus_y)
+        canvas.square(METAL[3], strap_x, bus_y, PAD)
+    strap_ys = [plates[0][1] for plates in buses.values()] + [taps["F1"][0]]
+    canvas.vertical(3, strap_x, min(strap_ys) - 0.2, max(strap_ys) + 0.2)
+    canvas.rect(METAL[1], strap_x - 0.15, taps["F1"][0] - 0.15, strap_x + 0.15, taps["F1"][0] + 0.15)
+    canvas.stack(strap_x, taps["F1"][0], 1, 3)
 
-    # Choose the band track that carries each port's label
-    labelled = {}
-    for band, names in PORT_BANDS.items():
-        for track in band_tracks[band]:
-            if track.net in names:
-                labelled[track.net] = track
-    missing = set(ports) - set(labelled)
-    if missing:
-        raise SystemExit(f"error: no track to label for {sorted(missing)}")
+    # Run the supply trunks through every tap
+    for name, (ptap_y, ntap_y) in taps.items():
+        canvas.rect(METAL[1], trunk_x["VSS"] - 0.15, ptap_y - 0.15, trunk_x["VSS"] + 0.15, ptap_y + 0.15)
+        canvas.stack(trunk_x["VSS"], ptap_y, 1, 3)
+        canvas.stack(trunk_x["VDD"], ntap_y, 1, 3)
+    canvas.vertical(3, trunk_x["VSS"], taps["B2"][0] - 0.2, taps["B1"][0] + 0.2)
+    canvas.vertical(3, trunk_x["VDD"], taps["B2"][1] - 0.2, taps["B1"][1] + 0.2)
 
-    # Draw the tracks and join them to the trunks
-    for region in regions:
-        for track in region:
-            xs_needed = list(track.xs)
-            if track.net in trunk_x:
-                xs_needed.append(trunk_x[track.net])
-                canvas.via(track.level if track.level == 2 else 3, trunk_x[track.net], track.y)
-                if track.level == 4:
-                    canvas.square(METAL[4], trunk_x[track.net], track.y, PAD)
-                reach[track.net].append(track.y)
-            if labelled.get(track.net) is track:
-                xs_needed.append(edge)
-            if len(set(xs_needed)) < 2:
-                canvas.square(METAL[track.level], xs_needed[0], track.y, PAD)
-                continue
-            canvas.horizontal(track.level, min(xs_needed) - 0.2, max(xs_needed) + (0 if max(xs_needed) == edge else 0.2),
-                              track.y)
-    for net, ys_needed in reach.items():
-        canvas.vertical(3, trunk_x[net], min(ys_needed) - 0.2, max(ys_needed) + 0.2)
+    # Join the nets that change row through their trunks
+    for net in ("clock_bar", "p1d", "p2d"):
+        ys = []
+        for name, row in ROWS.items():
+            if net in row["right"]:
+                canvas.via(2, trunk_x[net], tracks[name][net].y)
+                tracks[name][net].xs.append(trunk_x[net])
+                ys.append(tracks[name][net].y)
+        canvas.vertical(3, trunk_x[net], min(ys) - 0.15, max(ys) + 0.15)
 
-    # Label the ports at the right edge
-    for net in ports:
-        track = labelled[net]
-        canvas.label(2, edge - 0.15, track.y, net)
-        print(f"port {net}: Metal2 at ({edge - 0.15:.3f}, {track.y:.3f})", flush=True)
+    # Take each port out to the right edge
+    labels = {}
+    for name, row in ROWS.items():
+        for net in row["ports"]:
+            tracks[name][net].xs.append(edge)
+            labels[net] = tracks[name][net].y
+    labels["VDD"] = taps["F2"][1]
+    labels["VSS"] = taps["F2"][0]
+    canvas.horizontal(2, trunk_x["VDD"] - 0.2, edge, labels["VDD"])
+    canvas.horizontal(2, trunk_x["VSS"] - 0.2, edge, labels["VSS"])
+
+    # Draw the tracks
+    for name, row_tracks in tracks.items():
+        check_tracks(name, row_tracks)
+        for track in row_tracks.values():
+            right = max(track.xs)
+            canvas.horizontal(2, min(track.xs) - 0.2, right + (0 if right == edge else 0.2), track.y)
+
+    # Label the ports at the right edge in order from the top
+    order = sorted(ports, key=lambda net: -labels[net])
+    expected = ["p1d_b", "p1d", "p1_b", "p1", "CLK", "VDD", "VSS", "p2d_b", "p2d", "p2_b", "p2"]
+    if order != expected:
+        raise SystemExit(f"error: the ports run {order} from the top")
+    for net in order:
+        canvas.label(2, edge - 0.15, labels[net], net)
+        print(f"port {net}: Metal2 at ({edge - 0.15:.3f}, {labels[net]:.3f})", flush=True)
 
     # Write the layout
     output.parent.mkdir(parents=True, exist_ok=True)
     library.write_gds(str(output))
     (x0, y0), (x1, y1) = canvas.cell.bounding_box()
-    print(f"resistors end at x = {resistor_right:.2f} um, trunks from x = {trunk_x0:.2f} um", flush=True)
+    print(f"rows from x = {row_start:.2f} to {row_end:.2f} um, top at y = {top:.2f} um", flush=True)
     print(f"wrote {output}: {x1 - x0:.1f} x {y1 - y0:.1f} um, {(x1 - x0) * (y1 - y0):.0f} um2", flush=True)
     return output
 

@@ -81,20 +81,25 @@ def read_leaf(library, name):
 
 
 def place(canvas, library, instance, name, x, y, nets, turn="none"):
-    """Place a leaf at x, y as drawn, mirrored about its own y axis (turn "mirror"), or turned a quarter clockwise
-    so that its right edge faces down (turn "down")."""
+    """Place a leaf with its lower left corner at x, y, as drawn, mirrored about its own y axis (turn "mirror"), or
+    turned a quarter clockwise so that its right edge faces down (turn "down")."""
     cell, ports = read_leaf(library, name)
     transforms = {"none": (0.0, False, lambda px, py: (px, py)),
                   "mirror": (math.pi, True, lambda px, py: (-px, py)),
                   "down": (-math.pi / 2, False, lambda px, py: (py, -px))}
     rotation, reflection, transform = transforms[turn]
-    canvas.cell.add(gdstk.Reference(cell, (snap(x), snap(y)), rotation=rotation, x_reflection=reflection))
-    leaf = Leaf(instance, x, y, nets)
-    leaf.ports = {port: (snap(x + transform(px, py)[0]), snap(y + transform(px, py)[1])) for port, (px, py) in ports.items()}
-    corners = [transform(px, py) for px in (cell.bounding_box()[0][0], cell.bounding_box()[1][0])
-               for py in (cell.bounding_box()[0][1], cell.bounding_box()[1][1])]
-    leaf.box = ((x + min(c[0] for c in corners), y + min(c[1] for c in corners)),
-                (x + max(c[0] for c in corners), y + max(c[1] for c in corners)))
+    (x0, y0), (x1, y1) = cell.bounding_box()
+    corners = [transform(px, py) for px in (x0, x1) for py in (y0, y1)]
+
+    # Put the placed box's lower left corner at x, y
+    origin_x = snap(x - min(corner[0] for corner in corners))
+    origin_y = snap(y - min(corner[1] for corner in corners))
+    canvas.cell.add(gdstk.Reference(cell, (origin_x, origin_y), rotation=rotation, x_reflection=reflection))
+    leaf = Leaf(instance, origin_x, origin_y, nets)
+    leaf.ports = {port: (snap(origin_x + transform(px, py)[0]), snap(origin_y + transform(px, py)[1]))
+                  for port, (px, py) in ports.items()}
+    leaf.box = ((origin_x + min(corner[0] for corner in corners), origin_y + min(corner[1] for corner in corners)),
+                (origin_x + max(corner[0] for corner in corners), origin_y + max(corner[1] for corner in corners)))
     missing = set(nets) - set(ports)
     if missing:
         raise SystemExit(f"error: {name} has no labels for {sorted(missing)}")
@@ -278,14 +283,17 @@ def build(output=OUTPUT):
     # Stand the clock generator on the channel with its ports down, left of the second integrator's ports
     top_ports = [point[0] for port, point in second.ports.items() if point[1] > second.box[1][1] - 2.0]
     above = snap(second.box[1][1] + 3.0 + len(CHANNEL_ABOVE) * CHANNEL_PITCH)
-    clock = leaf("XCLOCK", second.box[0][0] + 2.0, above + 34.8, turn="down")
+    clock = leaf("XCLOCK", second.box[0][0] + 2.0, above, turn="down")
     if max(point[0] for point in clock.ports.values()) > min(top_ports) - 1.0:
         raise SystemExit("error: the clock generator's ports reach the second integrator's")
 
-    # Put the comparator and latch right of the second integrator's ports, and the divider above the clock generator
+    # Put the comparator and latch right of the second integrator's ports, and the divider right of the clock
+    # generator and above it, so that its ports reach the bus over the clock generator
     comparator = leaf("XCOMPARATOR", snap(max(top_ports) + 4.0), above)
     latch = leaf("XLATCH", comparator.box[1][0], above)
-    divider = leaf("XVCM", snap(bus.end + 2.0 + 65.51), snap(clock.box[1][1] + 5.0), turn="mirror")
+    divider = leaf("XVCM", snap(clock.box[1][0] + 4.0), snap(clock.box[1][1] + 1.8), turn="mirror")
+    if divider.box[1][1] > first.box[1][1]:
+        raise SystemExit("error: the divider stands above the first integrator")
     if instances:
         raise SystemExit(f"error: no place for {sorted(instances)}")
     print("joining the leaves to the bus", flush=True)

@@ -22,8 +22,8 @@ def test_breakpoints_cover_both_edges_of_p1():
     assert times[0] == 0.0 and times[-1] == solver_steps.PERIOD_NS
     assert times == sorted(times)
 
-    # Cover the fall of p1 at 2.7 to 6.0 ns after the fall of CLK, and its rise at 5.8 to 13.3 ns after the rise
-    for edge, first, last in ((solver_steps.FALL_NS, 2.7, 6.0), (solver_steps.RISE_NS, 5.8, 13.3)):
+    # Cover the fall of p1 at 1.7 to 3.8 ns after the fall of CLK, and its rise at 4.0 to 9.1 ns after the rise
+    for edge, first, last in ((solver_steps.FALL_NS, 1.7, 3.8), (solver_steps.RISE_NS, 4.0, 9.1)):
         inside = [time for time in times if edge + first - 1.2 <= time <= edge + last + 1.2]
         assert inside[0] <= edge + first - 0.95 and inside[-1] >= edge + last + 0.95
         assert max(b - a for a, b in zip(inside, inside[1:])) <= solver_steps.SPACING_NS + 1e-3
