@@ -26,6 +26,7 @@ INPUTS = 7
 TOLERANCE_PCT = 2.0
 SWING_LIMIT_FS = 0.5
 VECTORS = ["time", "v(vdd)", "v(clk)", "v(bit)"]
+TABLE = "modulator_dc.txt"
 
 
 def progress(text):
@@ -97,7 +98,7 @@ def run_density(folder):
     line = stopped(folder)
     if line:
         raise MeasurementError(line)
-    tables = glob.glob(os.path.join(folder, "spec", BENCH, "*", "modulator_dc.txt"))
+    tables = glob.glob(os.path.join(folder, "spec", BENCH, "*", TABLE))
     if len(tables) != 1:
         raise MeasurementError(f"{folder} holds {len(tables)} waveform tables, one is needed")
     table = read_table(tables[0], VECTORS)

@@ -9,6 +9,8 @@ reviewers' hand calculations. Figures in the last column for R1 to R9 come from 
 run of 25 December 2026 on the schematic, before revision B, except those of R8, which name
 their runs of revision B. Figures for R10 to R12 come from the
 runs of revision B that each row names, with the first integrator extracted from its layout.
+Figures for R13 to R16 come from the runs of revision C that each row names, with every block
+extracted from its layout, made on 26 December 2026 and described in the README.
 
 .. list-table::
    :header-rows: 1
@@ -139,3 +141,50 @@ runs of revision B that each row names, with the first integrator extracted from
        whole-modulator runs (modulator_dc and agreement at three corners) and the model bench,
        it took 25.8 minutes (commit ba3208d) and 26.5 minutes
        (commit 096af65).
+   * - R13
+     - The top's schematic cannot be both the LVS source of the drawn top and the level above the
+       leaves in the benches. It included no leaf and held six estimated loads, which LVS refuses,
+       and deleting them would take the wiring between the blocks out of every bench.
+     - high
+     - ip/modulator.spice includes the six leaves and holds no estimated load, and fia.spice and
+       the leaves lost theirs. The whole-modulator decks instantiate benches/modulator_wired.spice,
+       the same instances with the wiring between the blocks typed in from the flat extraction
+       (scripts/top_wiring.py), and tests/test_wired_copy.py fails when the instances differ.
+       Building the LVS source showed that the top's buffered reset and its pin had been one net,
+       because SPICE node names ignore case (see the design note on the reset buffer).
+     - LVS of signoff/modulator_layout.toml, the copy test, and runs mdc3 and flat_tt, which
+       read cm_drift 14.2 mV on the bench copy and 13.9 mV on the flat extraction at tt.
+       ``make layout_corners`` records the flat extraction at ss_cold and ff_hot.
+   * - R14
+     - The solver breakpoints, 62 a cycle over the p1 edges of all three corners, hold at least
+       270 of the 401 to 430 steps a cycle.
+     - medium
+     - Each whole-modulator deck takes benches/solver_steps_corner.spice, eleven breakpoints 0.2 ns
+       apart within 1 ns of each edge of p1 at its own corner, picked by the supply. The offset
+       bench keeps the wide file.
+     - The README's run-time section. Run mdc3 took 228 to 233 steps a cycle and about
+       10.5 minutes a run at every corner with seven runs on 8 cores, and no run stopped. Each run
+       prints where p1's edges fall, within 0.3 ns of its window's centre.
+   * - R15
+     - With the references applied before the supply, the DAC drivers' PMOS junctions conduct into
+       the unpowered wells, VREFP sags and the common mode leaves RESET 25 mV low at ff_hot. A well
+       on VREFP for the drivers would not remove the path.
+     - medium
+     - The datasheet requires the references to rise with the supply or after it, and the
+       whole-modulator decks ramp them with VDD through the same 50 Ohm and 10 nF. The clock
+       starts 3 us later, six time constants of that decoupling, because a first run released
+       RESET at 490 ns with the references still settling and read 294 mV of cm_drift.
+     - cm_drift at every corner in run mdc3 (14.2, 24.4 and 9.7 mV at tt, ss_cold and ff_hot),
+       and ``make reference_first`` outside CI, which records the current and the recovery.
+   * - R16
+     - integrator2's 80 units and reservoir fill its area budget, the leaves cannot pack into the
+       whole's budget, and straight gap resistors would be taller than integrator1.
+     - low
+     - Budgets of about 8,000 um² for integrator2 and 55,000 um² for the whole. Every rppd is
+       bent with an odd b, and the schematic carries the drawn b and l, with tn and td checked
+       again on the extraction.
+     - The area figures. integrator2 is 10,457 um², over its budget because its 33 trunks, its
+       40 um amplifier band and its reservoir take more than the array's 4,860 um² leaves, and the
+       drawn top is 71,936 um², for the reasons in the design note on the top's area. The clock generator's gap resistors are bent five times into six 7.5 um
+       stripes, and its bench on the extraction gives tn 3.01, 4.91 and 2.09 ns against td 0.98,
+       1.53 and 0.69 ns at tt, ss_cold and ff_hot.

@@ -7,7 +7,7 @@ import gdstk
 
 from draw import (ACTIV, GDS_FOLDER, METAL, NWELL, PAD, POLY_SPACE, PSD, ROOT, TONGUE, TOPMETAL1, TOPVIA_SIZE, VIA, Canvas,
                   Cap, Mos, Res, Slot, Track, device_cell, draw_mos, extent, flatten, pcell, place_resistor, read_subckts,
-                  resistor_cell, row_height, snap, terminals)
+                  resistor_cell, row_height, snap, terminals, write_layout)
 
 SCHEMATIC = ROOT / "ip" / "clock_generator.spice"
 OUTPUT = GDS_FOLDER / "clock_generator.gds"
@@ -348,12 +348,8 @@ def build(schematic=SCHEMATIC, output=OUTPUT):
         print(f"port {net}: Metal2 at ({edge - 0.15:.3f}, {labels[net]:.3f})", flush=True)
 
     # Write the layout
-    output.parent.mkdir(parents=True, exist_ok=True)
-    library.write_gds(str(output))
-    (x0, y0), (x1, y1) = canvas.cell.bounding_box()
     print(f"rows from x = {row_start:.2f} to {row_end:.2f} um, top at y = {top:.2f} um", flush=True)
-    print(f"wrote {output}: {x1 - x0:.1f} x {y1 - y0:.1f} um, {(x1 - x0) * (y1 - y0):.0f} um2", flush=True)
-    return output
+    return write_layout(library, canvas, output)
 
 
 if __name__ == "__main__":

@@ -7,7 +7,7 @@ from pathlib import Path
 import gdstk
 
 from draw import (ACTIV, CONT, GATPOLY, GDS_FOLDER, METAL, NWELL, PITCH, PSD, ROOT, Canvas, Mos, Slot, Track,
-                  device_cell, extent, fingers, flatten, pcell, read_subckts, shapes, snap)
+                  device_cell, extent, fingers, flatten, pcell, read_subckts, shapes, snap, write_layout)
 
 SCHEMATIC = ROOT / "ip" / "comparator.spice"
 OUTPUT = GDS_FOLDER / "comparator.gds"
@@ -298,11 +298,7 @@ def write(canvas, library, ports, labels, output):
         x, y = labels[net]
         canvas.label(2, x, y, net)
         print(f"port {net} at ({x:.3f}, {y:.3f}) on Metal2", flush=True)
-    output.parent.mkdir(parents=True, exist_ok=True)
-    library.write_gds(str(output))
-    (x0, y0), (x1, y1) = canvas.cell.bounding_box()
-    print(f"wrote {output}: {x1 - x0:.2f} x {y1 - y0:.2f} um, {(x1 - x0) * (y1 - y0):.0f} um2, "
-          f"from ({x0:.2f}, {y0:.2f}) to ({x1:.2f}, {y1:.2f})", flush=True)
+    write_layout(library, canvas, output)
 
 
 # Top level

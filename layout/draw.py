@@ -299,6 +299,15 @@ class Canvas:
         self.cell.add(gdstk.Label(text, (snap(x), snap(y)), layer=PIN[level][0], texttype=PIN[level][1]))
 
 
+def write_layout(library, canvas, output):
+    """Write the library to output and print the top cell's size."""
+    output.parent.mkdir(parents=True, exist_ok=True)
+    library.write_gds(str(output))
+    (x0, y0), (x1, y1) = canvas.cell.bounding_box()
+    print(f"wrote {output}: {x1 - x0:.1f} x {y1 - y0:.1f} um, {(x1 - x0) * (y1 - y0):.0f} um2", flush=True)
+    return output
+
+
 @dataclass
 class Track:
     """A horizontal wire of one net in one region, with the x of each vertical that it must reach."""

@@ -6,7 +6,7 @@ from pathlib import Path
 import gdstk
 
 from draw import (GDS_FOLDER, METAL, PAD, PITCH, ROOT, TOPVIA_SIZE, VIA, Canvas, Cap, Mos, Slot,
-                  Track, draw_band, flatten, pcell, read_subckts, snap)
+                  Track, draw_band, flatten, pcell, read_subckts, snap, write_layout)
 
 SCHEMATIC = ROOT / "ip" / "integrator1.spice"
 OUTPUT = GDS_FOLDER / "integrator1.gds"
@@ -312,11 +312,7 @@ def build(schematic=SCHEMATIC, output=OUTPUT):
         raise SystemExit(f"error: no track to label for {sorted(missing)}")
 
     # Write the layout
-    output.parent.mkdir(parents=True, exist_ok=True)
-    library.write_gds(str(output))
-    (x0, y0), (x1, y1) = canvas.cell.bounding_box()
-    print(f"wrote {output}: {x1 - x0:.1f} x {y1 - y0:.1f} um, {(x1 - x0) * (y1 - y0):.0f} um2", flush=True)
-    return output
+    return write_layout(library, canvas, output)
 
 
 if __name__ == "__main__":

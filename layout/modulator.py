@@ -9,7 +9,7 @@ from pathlib import Path
 
 import gdstk
 
-from draw import (GDS_FOLDER, METAL, PAD, ROOT, VIA, WIRE, Canvas, Mos, Slot, draw_band, evaluate, read_subckts, snap)
+from draw import (GDS_FOLDER, METAL, PAD, ROOT, VIA, WIRE, Canvas, Mos, Slot, draw_band, evaluate, read_subckts, snap, write_layout)
 
 SCHEMATIC = ROOT / "ip" / "modulator.spice"
 OUTPUT = GDS_FOLDER / "modulator.gds"
@@ -389,11 +389,8 @@ def build(output=OUTPUT):
         canvas.label(3, line[1], edge + 0.3, pin)
     bus.draw(snap(rings["VSS"][0] - 0.3), snap(rings["VSS"][1] + 0.3))
 
-    # Write the layout
-    output.parent.mkdir(parents=True, exist_ok=True)
-    library.write_gds(str(output))
-    (x0, y0), (x1, y1) = canvas.cell.bounding_box()
-    print(f"wrote {output}: {x1 - x0:.1f} x {y1 - y0:.1f} um, {(x1 - x0) * (y1 - y0):.0f} um2", flush=True)
+    # Write the layout and its abstract
+    write_layout(library, canvas, output)
     write_lef(output)
     return output
 

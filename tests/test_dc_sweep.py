@@ -36,7 +36,7 @@ def write_run(folder, bits, points=40):
     table = os.path.join(folder, "spec", "dc_sweep", "tt_input_0.5")
     os.makedirs(table)
     time, clock, bit = clocked_bits(bits, points)
-    with open(os.path.join(table, "dc_sweep.txt"), "w") as handle:
+    with open(os.path.join(table, dc_sweep.TABLE), "w") as handle:
         handle.write("time v(vdd) v(clk) v(bit)\n")
         for row in zip(time, np.full_like(time, VDD), clock, bit):
             handle.write(" ".join(f"{value:.9e}" for value in row) + "\n")

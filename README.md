@@ -1,6 +1,6 @@
 # Second-order FIA delta-sigma modulator for IHP SG13G2
 
-This IP is a second-order, single-bit, fully differential switched-capacitor delta-sigma modulator. It samples at 5.12 MHz and delivers a bitstream for a 20 kHz band (oversampling ratio 128) from one 1.2 V supply. Both integrators use a floating inverter amplifier (FIA), a pair of CMOS inverters whose sources hang on a cap_cmim reservoir. The reservoir is recharged to the supply while its integrator samples and floats while the integrator transfers charge, so the amplifier draws charge only while it integrates and needs no common-mode feedback. Every block is a hand-written SPICE subcircuit in sg13_lv_nmos, sg13_lv_pmos, cap_cmim and rppd devices of the kit. The first integrator is also drawn, and every bench that holds it simulates its extracted netlist. A real-number SystemVerilog model, characterised on transistors at each corner, gives the SNDR and dynamic range. doc/datasheet.md is the user's datasheet.
+This IP is a second-order, single-bit, fully differential switched-capacitor delta-sigma modulator. It samples at 5.12 MHz and delivers a bitstream for a 20 kHz band (oversampling ratio 128) from one 1.2 V supply. Both integrators use a floating inverter amplifier (FIA), a pair of CMOS inverters whose sources hang on a cap_cmim reservoir. The reservoir is recharged to the supply while its integrator samples and floats while the integrator transfers charge, so the amplifier draws charge only while it integrates and needs no common-mode feedback. Every block is a hand-written SPICE subcircuit in sg13_lv_nmos, sg13_lv_pmos, cap_cmim and rppd devices of the kit. Every block is also drawn, the whole modulator is assembled as one drawn top, and every bench simulates the blocks' extracted netlists. A real-number SystemVerilog model, characterised on transistors at each corner, gives the SNDR and dynamic range. doc/datasheet.md is the user's datasheet.
 
 ## Block diagram
 
@@ -37,54 +37,82 @@ with a1 = 0.2, b2 = 0.5 and c2 = a1 b2 = 0.1, which gives a noise transfer funct
 
 ## Blocks
 
-| Block | File | Contents |
-|---|---|---|
-| clock_generator | ip/clock_generator.spice | Cross-coupled NOR pair with rppd and cap_cmim delay sections, sharpening inverters and phase drivers |
-| integrator1 | ip/integrator1.spice, layout/integrator1.py | Cs1 = 1 pF, Cint1 = 5 pF and Ccm1 = 250 fF a side from 250 fF unit cap_cmim, sampling, DAC, common-mode and reset switches, FIA1 written out device by device, enable gated by RESET |
-| integrator2 | ip/integrator2.spice | Cs2 = 250 fF, Cd2 = 50 fF, Cint2 = 500 fF, Ccm2 = 400 fF, switches, FIA2 with its enable gated by RESET |
-| comparator | ip/comparator.spice | Strong-arm latch with a 0.5 um NMOS input pair and equal output buffers |
-| sr_latch | ip/sr_latch.spice | Cross-coupled NAND latch with output drivers |
-| vcm_divider | ip/vcm_divider.spice | Two 25 kOhm rppd strings and 2 pF of decoupling |
-| fia | ip/fia.spice | Two inverters, four reservoir switches and the reservoir as two antiparallel cap_cmim halves |
-| tgate | ip/tgate.spice | Transmission gate |
-| modulator | ip/modulator.spice | The blocks wired together, with the reset and output buffers |
+| Block | Schematic | Layout | Contents |
+|---|---|---|---|
+| clock_generator | ip/clock_generator.spice | layout/clock_generator.py | Cross-coupled NOR pair with bent rppd and cap_cmim delay sections, sharpening inverters and phase drivers, in four short rows |
+| integrator1 | ip/integrator1.spice | layout/integrator1.py | Cs1 = 1 pF, Cint1 = 5 pF and Ccm1 = 250 fF a side from 250 fF unit cap_cmim, sampling, DAC, common-mode and reset switches, FIA1 written out device by device, enable gated by RESET |
+| integrator2 | ip/integrator2.spice | layout/integrator2.py | Cs2 = 250 fF, Cd2 = 50 fF, Cint2 = 500 fF and Ccm2 = 400 fF a side from 50 fF unit cap_cmim, switches, FIA2 with its enable gated by RESET |
+| comparator | ip/comparator.spice | layout/comparator.py | Strong-arm latch with a 0.5 um NMOS input pair drawn as a quad with dummies, and equal output buffers |
+| sr_latch | ip/sr_latch.spice | layout/sr_latch.py | Cross-coupled NAND latch with output drivers |
+| vcm_divider | ip/vcm_divider.spice | layout/vcm_divider.py | Two 25 kOhm rppd strings, interleaved, and 2 pF of decoupling |
+| fia | ip/fia.spice | | Two inverters, four reservoir switches and the reservoir as two antiparallel cap_cmim halves |
+| tgate | ip/tgate.spice | | Transmission gate |
+| modulator | ip/modulator.spice, ip/modulator.sym | layout/modulator.py | The six blocks wired together, with the reset and output buffers |
 
 Each integrator has its own common-mode capacitor Ccm on each output. It sits on the output while that integrator's FIA is enabled and is reset to VCM in the other phase, so it returns the charge that the reservoir plates and the comparator's strobe move through the outputs every cycle.
 
+ip/modulator.spice includes the six block files and holds no estimated load, so it serves as the LVS source of the drawn top. ip/modulator.sym is its xschem symbol, whose netlist includes ip/modulator.spice, so a chip's schematic can place the macro.
+
 ## Layout
 
-layout/integrator1.py draws the first integrator with gdstk from the kit's KLayout PCells, one cell per call (layout/pcell.py), and writes build/gds/integrator1.gds. It reads ip/integrator1.spice, so the drawing follows the netlist. The 50 capacitor units of Cs1, Cint1 and Ccm1 form a common-centroid array of 7 by 12 units with a ring of dummies on VSS. The FIA1 inverters are placed A B B A, the reservoir's two antiparallel 44.7 um halves sit beside the array, and every transistor band has its own substrate and well ties. Ports are labelled on Metal2 in the top cell. The block measures 153.4 by 177.4 um (27,220 um², drawn layout, sign-off run of 25 December 2026).
+Each block has one gdstk script under layout/ that takes the kit's KLayout PCells one cell per call (layout/pcell.py) and places and wires them by hand-chosen positions and tracks. The scripts share layout/draw.py, which reads the netlist and holds the kit cells, vias, straps, labels and the transistor band, and each script reads its block's schematic, so the drawing follows the netlist. `make layout` builds every GDS into build/gds and Magic's LEF abstract of the top into build/modulator.lef.
 
-![Drawn first integrator](doc/integrator1_layout.png)
+| Block | Size (um) | Area (um²) | Matching and placement |
+|---|---|---|---|
+| integrator1 | 153.4 by 177.4 | 27,220 | Cs1, Cint1 and Ccm1 in a common-centroid array of 7 by 12 units with a ring of dummies, FIA1's inverters A B B A, the reservoir's halves beside the array, the sampling tracks mirrored about the phases with VSS shields beside each top plate and summing node |
+| integrator2 | 129.1 by 81.0 | 10,457 | Cs2, Cd2, Cint2 and Ccm2 from one 50 fF unit in an array of 6 by 8 units with a ring of dummies, FIA2's inverters A B B A, the two sides' switch bands identical copies |
+| clock_generator | 43.2 by 45.9 | 1,982 | The two gap resistors side by side in one orientation and the two delay resistors likewise, each rppd with bar 0, EXTBlock and an odd number of bends |
+| vcm_divider | 65.5 by 28.4 | 1,857 | The two strings in two segments each, A B B A, with the decoupling units beside them |
+| comparator | 29.3 by 15.0 | 440 | The input pair as INP INN INN INP between dummies, every latch, reset and buffer device mirrored about the axis |
+| sr_latch | 14.4 by 15.0 | 217 | Mirrored like the comparator, abutting it so that the decisions and the rails join |
+| modulator | 354.5 by 202.9 | 71,936 | The six leaves, the buffers, the bus, the channels and the supply ring |
 
-`make layout` builds the GDS (45 s in a clean tree on 25 December 2026, most of it drawing the kit's cells into build/pcells). `klayout -zz -r layout/render.py` redraws the picture. scripts/rule_check.py measures two of the kit's rules on the GDS (LU.b, and the spacing beside wide Metal1 to Metal5 and TopMetal2 lines), and `make test` runs it.
+The top, layout/modulator.py, places the first integrator on the left and the second on the right. Between them runs a bus of Metal3 lines, one a net, which the first integrator's ports reach on Metal4. Above the second integrator runs a channel of Metal4 tracks, one a net, into which its ports, the clock generator's and the comparator's drop on Metal3. The clock generator stands on that channel, turned so that its ports face down next to the second integrator's, with the comparator and SR latch on its right and the VCM divider above them. y1p and y1n, and y2p and y2n, run as pairs between VSS shield lines, complementary phases never run side by side, and the reset and output buffers sit under the first integrator's Metal4 ports. VDD and VSS form two 3 um rings on Metal5 around everything, which the supply lines of the bus join, and every pin is labelled in the top cell, the signals on Metal3 at the bottom edge and the supplies on the rings. The top measures 354.5 by 202.9 um (71,936 um², drawn layout), above the plan's figure of about 55,000 um², for the reasons in the design note on the top's area.
+
+![Drawn modulator](doc/modulator_layout.png)
+
+`klayout -zz -r layout/render.py -rd cell=NAME` redraws a block's picture into doc/. scripts/rule_check.py measures two of the kit's rules on a GDS (LU.b, and the spacing beside wide Metal1 to Metal5 and TopMetal2 lines), and `make test` runs it on every drawn block. scripts/top_wiring.py lists the wiring capacitance that the flat extraction of the top adds between the blocks.
 
 ## Running it
 
-The project needs the IHP SG13G2 kit under `PDK_ROOT`, ngspice 45, KLayout with its Python module, Magic and Netgen, Verilator 5, Python 3 with pip, GNU make, and the `signoff` command, which judges every figure against the specification. Only a last line of SIGNOFF PASS from `signoff` is signed off. SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`.
+Run the whole modulator at the typical corner, and then the tests:
 
-Run the tests, which install what they need, draw the first integrator, build the model, run the project's own unit tests and rule checks, and sign off both configurations side by side (signoff/modulator.toml for every row of the specification at its corners, and signoff/integrator1.toml for DRC, LVS, extraction and the gain of the drawn block), then print the open items:
-
+    make modulator
     make test
+
+Each target first builds what it simulates, so the first run draws every block and the model. `make test` installs what it needs, runs the project's own unit tests and rule checks, and signs off the four configurations side by side, then prints the open items. Only a last line of SIGNOFF PASS from `signoff` is signed off, and SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`.
+
+| Configuration | Kind | What it signs off |
+|---|---|---|
+| signoff/modulator.toml | models | Every row of the specification at its corners, on the extracted leaves |
+| signoff/integrator1.toml | analog | DRC, LVS and extraction of the drawn first integrator, and its gain alone |
+| signoff/modulator_layout.toml | analog | DRC, LVS and extraction of the whole drawn top, and density_typical on its flat extraction |
+| signoff/decimator.toml | models | The decimator's rows, which wait for the decimator |
+
+The project needs the IHP SG13G2 kit under `PDK_ROOT`, ngspice 45, KLayout with its Python module, Magic and Netgen, xschem, Verilator 5, Python 3 with pip, GNU make, and the `signoff` command.
 
 | Target | What it does |
 |---|---|
-| `make modulator` | The whole modulator at the typical corner |
+| `make modulator` | The whole modulator at the typical corner on the extracted leaves |
 | `make BENCH CORNER=NAME` | One bench at one corner, for example `make noise CORNER=ff_hot` |
-| `make layout` | The GDS of the first integrator in build/gds |
+| `make layout` | Every block's GDS and the top's LEF in build/ |
 | `make model` | The real-number model, built by Verilator into build/model |
 | `make model_bench CORNER=NAME` | The model bench at one corner |
 | `make agreement CORNER=NAME` | The agreement bench at one corner |
 | `make datasheet` | The datasheet's plots from the last sign-off run and the last DC sweep |
 | `make design` | The design scripts under `design/` |
 | `make dc_sweep` | The whole modulator at tt at seven DC inputs across the stable range, outside CI |
+| `make layout_corners` | The whole modulator on the flat extraction of the drawn top at ss_cold and ff_hot, outside CI |
+| `make reference_first` | The whole modulator at ff_hot with its references applied before the supply, outside CI |
 | `make crossings` | The block benches at the crossings of the specification's ranges, outside CI, which rewrites doc/crossings.md |
 
 ## Benches
 
 | Bench | Deck | What it does |
 |---|---|---|
-| modulator_dc | benches/modulator_dc.sp | Whole modulator from a supply ramp and empty reservoirs, RESET for two cycles, +FS/4 DC (0.15 V differential) for 450 cycles. benches/modulator_dc_post.py samples BIT at each rising clock edge |
+| modulator_dc | benches/modulator_dc.sp | Whole modulator from a supply ramp and empty reservoirs, with the references ramped with the supply through 50 Ohm and 10 nF, the clock started 3 us later, RESET for two cycles and +FS/4 DC (0.15 V differential) for 450 cycles. It instantiates the bench copy of the top, benches/modulator_wired.spice, and benches/modulator_dc_post.py samples BIT at each rising clock edge |
+| modulator_dc (drawn top) | benches/modulator_drawn.sp | The same stimulus on the flat extraction of the drawn top, in signoff/modulator_layout.toml |
+| reference_first | benches/reference_first.sp | The same stimulus with the references at full value from the start, ahead of the supply, at ff_hot, outside CI (benches/reference_first.toml) |
 | fia_gain | benches/fia_gain.sp | integrator1 loaded by integrator2, its output walked to 0 and to +0.3 V and -0.3 V by charge packets. The gain is the output step over the virtual-ground step |
 | noise | benches/noise.sp | .noise of the sampling network on p1 and of the p2 network with FIA1 at mid-droop, folded and divided by the oversampling ratio |
 | stability | benches/stability.sp | Loop gain of each FIA in its integrating network at a full and a drooped reservoir, broken on both sides at the FIA gates, and a step in the same network |
@@ -94,6 +122,8 @@ Run the tests, which install what they need, draw the first integrator, build th
 | model | benches/model_bench.py | Characterises the blocks at the corner on transistors (benches/characterise.py with the decks in benches/model/ and the noise deck), writes the model's parameters into its run folder, runs the model at -6 dBFS and 1 kHz and over a sweep from -100 to -3 dBFS, and prints sndr_db and dr_db with the parameters. It also prints the SNDR and dynamic range with each error term removed |
 | agreement | benches/agreement.py | Runs the modulator_dc deck on transistors and the model, characterised in the same bench, at +FS/4 for 450 cycles, and prints density_delta_pct beside both densities |
 | fia_gain (drawn block) | benches/integrator1_gain.sp | The extracted first integrator alone, loaded by the second integrator's sampling network written out of kit devices, with the gain taken as in fia_gain |
+
+The whole-modulator decks share benches/modulator_dc.spice, which holds the stimulus and the measurements. benches/modulator_wired.spice is ip/modulator.spice with the wiring between the blocks added as capacitors, typed in from the flat extraction of the drawn top with scripts/top_wiring.py (every pair of the top's nets that the leaves' own extractions lack, down to 1 fF, and to 0.2 fF on an integrator output), and tests/test_wired_copy.py fails when its instances differ from the top's. Each deck takes solver breakpoints from benches/solver_steps_corner.spice, 0.2 ns apart within 1 ns of its own corner's edges of p1, which it picks by the supply. The offset bench keeps the wider benches/solver_steps.spice, which covers every corner. Both files are written by benches/solver_steps.py.
 
 Density is the share of ones among cycles 50 to 449, against the ideal 0.625, and its error is given in % of the full-scale range. settle_cycles is the first cycle from which every 128-cycle window lies within 2 % FS of the run's own density over cycles 194 to 449. cm_drift_mv is the largest departure of either integrator's output common mode, sampled at the end of each of its integrating phases, from its value when RESET falls. power_uw is the mean VDD current over cycles 50 to 449 times VDD.
 

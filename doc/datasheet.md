@@ -1,6 +1,6 @@
 # FIA delta-sigma modulator for IHP SG13G2
 
-This IP is a second-order, single-bit, fully differential switched-capacitor delta-sigma modulator. It samples a differential input at 5.12 MHz and delivers one bit a cycle for a 20 kHz band (oversampling ratio 128) from one 1.2 V supply. Both integrators use a floating inverter amplifier (FIA), a pair of CMOS inverters that run from a cap_cmim reservoir. The reservoir is recharged while its integrator samples and floats while the integrator transfers charge, so the amplifier draws charge only while it integrates and needs no common-mode feedback. Every block is transistor level in the kit's sg13_lv_nmos, sg13_lv_pmos, cap_cmim and rppd devices. The first integrator is drawn, and every figure that involves it comes from its extracted netlist (capacitance only).
+This IP is a second-order, single-bit, fully differential switched-capacitor delta-sigma modulator. It samples a differential input at 5.12 MHz and delivers one bit a cycle for a 20 kHz band (oversampling ratio 128) from one 1.2 V supply. Both integrators use a floating inverter amplifier (FIA), a pair of CMOS inverters that run from a cap_cmim reservoir. The reservoir is recharged while its integrator samples and floats while the integrator transfers charge, so the amplifier draws charge only while it integrates and needs no common-mode feedback. Every block is transistor level in the kit's sg13_lv_nmos, sg13_lv_pmos, cap_cmim and rppd devices. Every block is drawn and the whole modulator is one drawn macro, and every figure on transistors comes from extracted netlists (capacitance only).
 
 The modulator delivers a bitstream. A decimation filter is not part of this IP yet.
 
@@ -28,14 +28,19 @@ with a1 = 0.2, b2 = 0.5 and c2 = 0.1, which gives a noise transfer function of (
 
 ## Pins
 
-| Pin | Direction | Description |
-|---|---|---|
-| INP, INN | analog input | Differential input, 0.6 V common mode, ±0.3 V on each pin at full scale |
-| VREFP, VREFN | analog input | References, 0.9 V and 0.3 V, which set full scale to ±0.6 V differential |
-| CLK | digital input | Clock, 5.12 MHz, 50 % duty cycle, 0 to VDD |
-| RESET | digital input | Active high. It clears both integrators to the common mode and holds them there |
-| BIT | digital output | The decision, valid from the fall of the internal phase p1 to its next fall. Sample it at the rising edge of CLK |
-| VDD, VSS | supply | 1.2 V nominal |
+The macro measures 354.5 by 202.9 um. Its signal pins lie on Metal3 at the bottom edge, each 0.3 um wide except the references, which are 1 um wide, and the supplies are the two Metal5 rings round the macro, VSS outside and VDD inside, each 3 um wide. The x position is the pin's centre, measured from the macro's left edge. build/modulator.lef is Magic's LEF abstract of the macro.
+
+| Pin | Direction | Side and metal | x (um) | Description |
+|---|---|---|---|---|
+| INP, INN | analog input | bottom, Metal3 | 179.2, 180.2 | Differential input, 0.6 V common mode, ±0.3 V on each pin at full scale |
+| VREFP, VREFN | analog input | bottom, Metal3 | 181.5, 183.2 | References, 0.9 V and 0.3 V, which set full scale to ±0.6 V differential |
+| RESET | digital input | bottom, Metal3 | 195.0 | Active high. It clears both integrators to the common mode and holds them there |
+| BIT | digital output | bottom, Metal3 | 196.0 | The decision, valid from the fall of the internal phase p1 to its next fall. Sample it at the rising edge of CLK |
+| CLK | digital input | bottom, Metal3 | 198.7 | Clock, 5.12 MHz, 50 % duty cycle, 0 to VDD |
+| VDD | supply | inner ring, Metal5 | | 1.2 V nominal |
+| VSS | supply | outer ring, Metal5 | | Ground |
+
+ip/modulator.sym is the macro's xschem symbol, and ip/modulator.spice its netlist.
 
 ## Operating conditions
 
@@ -49,7 +54,13 @@ with a1 = 0.2, b2 = 0.5 and c2 = 0.1, which gives a noise transfer function of (
 | Input common mode | | 0.6 | | V |
 | Input range, differential | -0.6 | | 0.6 | V |
 
-Decouple each reference pin at the board. The benches drive the references through 50 Ohm with 10 nF at the pin. Apply the references after the supply, because a reference applied first forward-biases the wells of the DAC switches (see the design note on references applied before the supply).
+## Power-up sequence
+
+1. Raise VREFP and VREFN with VDD or after it, never before it, because a reference present before the supply forward-biases the DAC drivers' PMOS junctions into their unpowered wells.
+2. Hold RESET high while the references settle. With the benches' board network of 50 Ohm and 10 nF at each reference pin, that takes 3 us, six time constants.
+3. Run CLK with RESET high for at least two cycles, then release RESET. Both integrators leave RESET at the common mode, and the bitstream settles within the specification's 50 cycles.
+
+Decouple each reference pin at the board. The benches drive the references through 50 Ohm with 10 nF at the pin, ramp them with VDD over 50 ns, and start CLK 3 us later.
 
 ## Electrical characteristics
 
@@ -99,9 +110,18 @@ The model adds the corner's own noise estimate to its input as a seeded Gaussian
 
 ## Area
 
-The drawn first integrator measures 153.4 by 177.4 um (27,220 um², drawn layout, sign-off run). The other blocks are not drawn yet.
+The drawn macro measures 354.5 by 202.9 um, 71,936 um² (drawn layout). The blocks inside it take 42,170 um².
 
-![Layout of the first integrator](integrator1_layout.png)
+| Block | Size (um) | Area (um²) |
+|---|---|---|
+| integrator1 | 153.4 by 177.4 | 27,220 |
+| integrator2 | 129.1 by 81.0 | 10,457 |
+| clock_generator | 43.2 by 45.9 | 1,982 |
+| vcm_divider | 65.5 by 28.4 | 1,857 |
+| comparator | 29.3 by 15.0 | 440 |
+| sr_latch | 14.4 by 15.0 | 217 |
+
+![Layout of the modulator](modulator_layout.png)
 
 ## Plots
 
@@ -121,7 +141,7 @@ The DC transfer on transistors at tt, as the density error against the DC input 
 
 ![DC transfer](dc_transfer.png)
 
-scripts/plot_datasheet.py draws the first four plots from a sign-off run and a DC sweep (`make datasheet`), and layout/render.py draws the layout.
+scripts/plot_datasheet.py draws the first four plots from a sign-off run and a DC sweep (`make datasheet`), and layout/render.py draws the layout (`klayout -zz -r layout/render.py -rd cell=modulator`).
 
 ## Model
 

@@ -45,6 +45,7 @@ Each note records one design failure met while the modulator was built, with its
 | noise-referral.md | fixed |
 | operating-point-at-full-supply.md | fixed |
 | phase-edge-newton.md | fixed |
+| power-drawn-wiring.md | fixed |
 | psp-switch-nan.md | superseded by phase-edge-newton.md |
 | reference-before-supply.md | open |
 | reference-timestep.md | fixed by the solver breakpoints of phase-edge-newton.md |
