@@ -4,10 +4,11 @@ CONFIG := signoff/modulator.toml
 CORNER ?= tt
 JOBS ?= $(shell nproc)
 PYTHON ?= python3
-DRAWN := integrator1 integrator2 comparator sr_latch clock_generator vcm_divider modulator
+LEAVES := integrator1 integrator2 comparator sr_latch clock_generator vcm_divider
+DRAWN := $(LEAVES) modulator
 BENCHES := modulator_dc fia_gain noise stability offset clock_generator comparator model_bench agreement
 
-.PHONY: setup modulator model test design plot datasheet crossings layout dc_sweep reference_first layout_corners $(BENCHES)
+.PHONY: setup modulator model test design plot datasheet crossings layout dc_sweep reference_first layout_corners $(BENCHES) $(addprefix leaf_,$(LEAVES))
 
 # Install the Python packages that the project imports
 setup:
@@ -54,9 +55,13 @@ design: setup
 	$(PYTHON) design/coefficients.py
 	$(PYTHON) design/budget.py
 
-# Draw every drawn block's layout into build/gds
+# Draw every drawn block's layout into build/gds, the leaves side by side and then the top
 layout: setup
-	for cell in $(DRAWN); do $(PYTHON) layout/$$cell.py || exit 1; done
+	$(MAKE) --no-print-directory -j $(JOBS) $(addprefix leaf_,$(LEAVES))
+	$(PYTHON) layout/modulator.py
+
+$(addprefix leaf_,$(LEAVES)):
+	$(PYTHON) layout/$(patsubst leaf_%,%,$@).py
 
 # Test the project's own code, check every drawn block's own rules, sign off the four configurations side by side,
 # then list what is open
@@ -88,7 +93,7 @@ test: setup layout model
 # Plot the last whole-modulator run at one corner
 plot:
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check matplotlib
-	$(PYTHON) scripts/plot_modulator.py build/signoff/modulator.sim.modulator_dc/spec/modulator_dc/$(CORNER) "modulator_dc at $(CORNER), extracted integrator1" doc/modulator_dc_$(CORNER).png
+	$(PYTHON) scripts/plot_modulator.py build/signoff/modulator.sim.modulator_dc/spec/modulator_dc/$(CORNER) "modulator_dc at $(CORNER), every block extracted" doc/modulator_dc_$(CORNER).png
 
 # Draw the datasheet plots from the last sign-off run and the last DC sweep
 datasheet:

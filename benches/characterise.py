@@ -52,6 +52,18 @@ LEVEL_TOLERANCE_V = 0.15
 OFFSET_PACKETS = (3, 4, 5, 6)
 SECOND_TIME_PACKETS = (4, 5, 6, 7)
 
+# Comparator ramp at the second integrator's output, one level a strobe from cycle 2 to 34
+# Climb in steps of 0.5 mV from -4 mV to +4 mV in cycle 18 and fall in steps of 1 mV, because the drawn second
+# integrator drifts by 0.1 to 0.2 mV a strobe and each flip of the decision kicks its output about 0.8 mV the same way,
+# which a ramp of 0.02 mV steps around zero could neither turn nor cross
+RAMP_UP_MV = [round(-4.0 + 0.5 * index, 2) for index in range(17)]
+RAMP_LEVELS_MV = RAMP_UP_MV + [round(RAMP_UP_MV[-1] - 1.0 * index, 2) for index in range(1, 17)]
+RAMP_FIRST_STROBE = 2
+RAMP_PERIOD_NS = 195.3125
+RAMP_CHANGE_NS = 20.25
+RAMP_EDGE_NS = 0.5
+RAMP_COMMON_V = 0.6
+
 
 # Sane ranges of the parameters
 RANGES = {
@@ -433,12 +445,35 @@ def walk(folder, header, netlist):
     return parameters, details
 
 
+def ramp_sources(steps_mv, b2):
+    """The two input sources of the ramp deck, which step the second integrator's output by steps_mv (one a strobe
+    from the first) through its gain b2."""
+    times, values = [0.0], [0.0]
+    for index, step in enumerate(steps_mv):
+        change = RAMP_CHANGE_NS + (RAMP_FIRST_STROBE + index - 0.75) * RAMP_PERIOD_NS
+        times += [change, change + RAMP_EDGE_NS]
+        values += [values[-1], step / b2 * 1e-3]
+    lines = []
+    for name, sign in (("VINP", 1), ("VINN", -1)):
+        points = " ".join(f"{time:.2f}n {RAMP_COMMON_V + sign * value / 2:.8f}" for time, value in zip(times, values))
+        lines.append(f"{name} input_{name[-1].lower()}_source 0 PWL({points})")
+    return "\n".join(lines) + "\n"
+
+
 def ramp(folder, header, netlist):
     """Comparator offset and hysteresis at the second integrator's output from a slow ramp."""
-    log, seconds = run_timed(folder, "comparator_ramp", header, netlist)
+    sources = os.path.join(folder, "ramp_input.spice")
+    with open(sources, "w") as handle:
+        handle.write(ramp_sources(np.diff(np.concatenate([[0.0], RAMP_LEVELS_MV])), coefficients()["b2"]))
+    body, files = DECKS["comparator_ramp"]
+    start = time.monotonic()
+    log_path = run_deck(folder, body, header, netlist, files + [sources])
+    seconds = time.monotonic() - start
+    with open(log_path) as handle:
+        log = handle.read()
     last = int(read_echoes("comparator_ramp", log, ["last_strobe"])["last_strobe"])
     table = read_rows("comparator_ramp", os.path.join(folder, "comparator_ramp.txt"), ["level_mv", "decision"])
-    strobes = list(range(2, last + 1))
+    strobes = list(range(RAMP_FIRST_STROBE, last + 1))
     levels = column("comparator_ramp", table, "level_mv", strobes)
     decisions = column("comparator_ramp", table, "decision", strobes)
     up, down, resolution = trip_points(levels, np.rint(decisions).astype(int))

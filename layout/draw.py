@@ -177,14 +177,17 @@ def pcell(library, device, **parameters):
 
         # Give each KLayout call its own temporary folder, because the kit's PCell library writes and then deletes a
         # preprocessed module of fixed name there, and two layout builds at once removed each other's copy
+        # Write the cell beside its place and then move it there, so that a block drawn at the same time reads it whole
         with tempfile.TemporaryDirectory(prefix="pcell_") as scratch:
             environment = dict(os.environ, TMPDIR=scratch,
                                KLAYOUT_PATH=str(Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2/libs.tech/klayout"))
+            drawn = Path(scratch) / path.name
             done = subprocess.run(["klayout", "-zz", "-n", "sg13g2", "-r", str(PCELL_SCRIPT), "-rd", f"device={device}",
-                                   "-rd", f"parameters={text}", "-rd", f"output={path}"],
+                                   "-rd", f"parameters={text}", "-rd", f"output={drawn}"],
                                   env=environment, capture_output=True, text=True)
-        if done.returncode != 0 or not path.exists():
-            raise SystemExit(f"error: KLayout did not draw {device} {text}:\n{done.stdout}{done.stderr}")
+            if done.returncode != 0 or not drawn.exists():
+                raise SystemExit(f"error: KLayout did not draw {device} {text}:\n{done.stdout}{done.stderr}")
+            os.replace(drawn, path)
     source = gdstk.read_gds(str(path)).cells[0]
     cell = gdstk.Cell(key)
     for polygon in source.polygons:

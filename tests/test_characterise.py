@@ -279,3 +279,23 @@ def test_coefficients_from_the_schematics():
     assert values["a1"] == pytest.approx(0.2, rel=1e-12)
     assert values["b2"] == pytest.approx(0.5, abs=0.005)
     assert values["c2"] == pytest.approx(0.1, abs=0.001)
+
+
+def test_ramp_sources_step_the_output():
+    # Ask for +1 mV then -2 mV at the output through a gain of 0.5
+    lines = characterise.ramp_sources([1.0, -2.0], 0.5).splitlines()
+    positive = lines[0].split("PWL(")[1].rstrip(")").split()
+    negative = lines[1].split("PWL(")[1].rstrip(")").split()
+    assert lines[0].startswith("VINP input_p_source 0 PWL(") and lines[1].startswith("VINN input_n_source 0 PWL(")
+
+    # Check the first change in the middle of p1 of cycle 1, and each level split evenly about the common mode
+    assert positive[2] == "264.39n" and positive[4] == "264.89n"
+    assert float(positive[5]) == pytest.approx(0.601) and float(negative[5]) == pytest.approx(0.599)
+    assert float(positive[9]) == pytest.approx(0.598) and float(negative[9]) == pytest.approx(0.602)
+
+
+def test_ramp_turns_once():
+    levels = characterise.RAMP_LEVELS_MV
+    top = levels.index(max(levels))
+    assert 0 < top < len(levels) - 1
+    assert min(levels[:top + 1]) < 0 < max(levels) and levels[-1] < 0

@@ -47,15 +47,8 @@ RRESET reset_source reset 200
 RRESETB reset_b_source reset_b 200
 
 * Input of the second integrator
-* Change it in the middle of p1, while Cs2 sits on VCM, so that each p2 samples one level
-* With the gain of 0.5 the strobes of cycles 2 to 18 see y = -0.28 -0.22 -0.16 mV, then -0.10 to +0.10 mV
-* in steps of 0.02 mV, then 0.16 0.22 0.28 mV, and cycles 19 to 34 the same levels back down to -0.28 mV
-VINP input_p_source 0 PWL(0 0.6 264.39n 0.6 264.89n 0.59972 459.70n 0.59972 460.20n 0.60006 1045.64n 0.60006
-+ 1046.14n 0.60002 2998.77n 0.60002 2999.27n 0.60006 3584.70n 0.60006 3585.20n 0.59994 4170.64n 0.59994
-+ 4171.14n 0.59998 6123.77n 0.59998 6124.27n 0.59994)
-VINN input_n_source 0 PWL(0 0.6 264.39n 0.6 264.89n 0.60028 459.70n 0.60028 460.20n 0.59994 1045.64n 0.59994
-+ 1046.14n 0.59998 2998.77n 0.59998 2999.27n 0.59994 3584.70n 0.59994 3585.20n 0.60006 4170.64n 0.60006
-+ 4171.14n 0.60002 6123.77n 0.60002 6124.27n 0.60006)
+* Take the two input sources from the characterisation, which writes them for each pass of the ramp
+* Change the input in the middle of p1, while Cs2 sits on VCM, so that each p2 samples one level
 RINP input_p_source input_p 500
 RINN input_n_source input_n 500
 

@@ -40,6 +40,7 @@ Each note records one design failure met while the modulator was built, with its
 | meas-output-read-as-figure.md | fixed |
 | model-bench-time.md | fixed |
 | model-characterisation-weak-fia.md | fixed |
+| model-comparator-ramp.md | fixed |
 | model-fault-choice.md | fixed |
 | model-sndr-stretch-ff-hot.md | open |
 | noise-referral.md | fixed |
