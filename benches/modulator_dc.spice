@@ -18,12 +18,12 @@ VDD vdd 0 PWL(0 0 50n {vdd})
 VREFP vrefp_source 0 PWL(0 {0.9*reference_early} 50n 0.9)
 RREFP vrefp_source vrefp_board 50
 CBOARDP vrefp_board 0 10n
-
-* Sense the current into the VREFP pin
-VPINP vrefp_board vrefp 0
 VREFN vrefn_source 0 PWL(0 {0.3*reference_early} 50n 0.3)
 RREFN vrefn_source vrefn 50
 CBOARDN vrefn 0 10n
+
+* Sense the current into the VREFP pin
+VPINP vrefp_board vrefp 0
 
 * Input of input FS, which each deck sets, at 0.6 V common mode through a 1 kOhm source impedance
 VINP inp_source 0 {0.6 + 0.3 * input}

@@ -9,7 +9,8 @@ from pathlib import Path
 
 import gdstk
 
-from draw import (GDS_FOLDER, METAL, PAD, ROOT, VIA, WIRE, Canvas, Mos, Slot, draw_band, evaluate, read_subckts, snap, write_layout)
+from draw import (GDS_FOLDER, METAL, PAD, ROOT, VIA, WIRE, Canvas, Mos, Slot, draw_band, evaluate, read_subckts, snap,
+                  write_layout)
 
 SCHEMATIC = ROOT / "ip" / "modulator.spice"
 OUTPUT = GDS_FOLDER / "modulator.gds"
@@ -35,12 +36,10 @@ class Leaf:
     y: float
     nets: dict
     ports: dict = field(default_factory=dict)
+    box: tuple = ((0.0, 0.0), (0.0, 0.0))
 
     def point(self, port):
         return self.ports[port]
-
-    def edge(self, side):
-        return self.box[0][0] if side == "left" else self.box[1][0]
 
 
 # Leaves
@@ -110,8 +109,8 @@ def place(canvas, library, instance, name, x, y, nets, turn="none"):
 
 # Wires
 
-class Router:
-    """Draws the top's own wires and refuses two nets closer than SPACE on one layer."""
+class Wires:
+    """Draws the top's own hand-placed wires and refuses two nets closer than SPACE on one layer."""
 
     def __init__(self, canvas):
         self.canvas = canvas
@@ -192,8 +191,8 @@ CHANNEL_PITCH = 0.8
 class Bus:
     """Vertical Metal3 lines, one a net or more, each reaching every height that a wire joins it at."""
 
-    def __init__(self, router, x0):
-        self.router = router
+    def __init__(self, wires, x0):
+        self.wires = wires
         self.lines = []
         x = x0
         for net in BUS:
@@ -215,9 +214,9 @@ class Bus:
         line = self.line(net, side)
         line[3].append(y)
         if level == 2:
-            self.router.stack(line[1], y, 2, 3, net)
+            self.wires.stack(line[1], y, 2, 3, net)
         elif level == 4:
-            self.router.stack(line[1], y, 3, 4, net)
+            self.wires.stack(line[1], y, 3, 4, net)
         else:
             raise SystemExit(f"error: no join from Metal{level} to the bus")
         return line[1]
@@ -229,10 +228,10 @@ class Bus:
                 ys = ys + [bottom, top]
             if not ys:
                 raise SystemExit(f"error: nothing joins the bus line of {net}")
-            self.router.vertical(3, x, min(ys) - 0.2, max(ys) + 0.2, net, width)
+            self.wires.vertical(3, x, min(ys) - 0.2, max(ys) + 0.2, net, width)
 
 
-def draw_channel(router, bus, terminals, order, y_start, direction, shield_end):
+def draw_channel(wires, bus, terminals, order, y_start, direction, shield_end):
     """Join each terminal (net, x, y) to its net's track through a Metal3 column, and each track to the bus, with
     Metal4 tracks one a net from y_start away from the leaf below or above; return the channel's far edge."""
     tracks = {}
@@ -247,14 +246,14 @@ def draw_channel(router, bus, terminals, order, y_start, direction, shield_end):
         for terminal_net, x, y in terminals:
             if terminal_net != net:
                 continue
-            router.vertical(3, x, min(y, ys[0]) - 0.2, max(y, ys[0]) + 0.2, net)
-            router.stack(x, ys[0], 3, 4, net)
+            wires.vertical(3, x, min(y, ys[0]) - 0.2, max(y, ys[0]) + 0.2, net)
+            wires.stack(x, ys[0], 3, 4, net)
             reach.append(x)
 
         # Run each shield the channel's whole length, and every other track from the bus to its last terminal
         for y in ys:
             ends = reach + [shield_end] if net == "VSS" else reach
-            router.horizontal(4, min(ends) - 0.2, max(ends) + 0.2, y, net)
+            wires.horizontal(4, min(ends) - 0.2, max(ends) + 0.2, y, net)
     return snap(y_start + direction * len(order) * CHANNEL_PITCH)
 
 
@@ -264,7 +263,7 @@ def build(output=OUTPUT):
     pins, devices, instances = top_devices(subckts)
     library = gdstk.Library(unit=1e-6, precision=1e-9)
     canvas = Canvas(library, TOP)
-    router = Router(canvas)
+    wires = Wires(canvas)
 
     # Place the leaves
     def leaf(instance, x, y, turn="none"):
@@ -277,7 +276,7 @@ def build(output=OUTPUT):
     print("drawing the reset and output buffers", flush=True)
     column = snap(first.box[1][0] + 2.4)
     buffer_tracks, _ = draw_buffers(canvas, library, devices, column, 2.0)
-    bus = Bus(router, snap(max(max(track.xs) for track in buffer_tracks) + 3.0))
+    bus = Bus(wires, snap(max(max(track.xs) for track in buffer_tracks) + 3.0))
     second = leaf("XINT2", bus.end + 4.0, 0.0)
 
     # Stand the clock generator on the channel with its ports down, left of the second integrator's ports
@@ -300,7 +299,7 @@ def build(output=OUTPUT):
 
     # Carry the buffers' tracks to the bus
     for track in buffer_tracks:
-        router.horizontal(2, min(track.xs) - 0.2, bus.join(track.net, "left", track.y, 2), track.y, track.net)
+        wires.horizontal(2, min(track.xs) - 0.2, bus.join(track.net, "left", track.y, 2), track.y, track.net)
 
     # Bring the first integrator's ports out on Metal4
     for port, net in first.nets.items():
@@ -308,38 +307,38 @@ def build(output=OUTPUT):
 
         # Drop a bare via onto the riser under the label, since two ports can share a riser column 0.6 um apart
         canvas.square(VIA[3], x, y, 0.19)
-        router.horizontal(4, x - 0.2, bus.join(net, "left", y, 4), y, net)
+        wires.horizontal(4, x - 0.2, bus.join(net, "left", y, 4), y, net)
 
     # Join the divider along Metal2
     for port, net in divider.nets.items():
         x, y = divider.point(port)
-        router.horizontal(2, x, bus.join(net, "right", y, 2), y, net)
+        wires.horizontal(2, x, bus.join(net, "right", y, 2), y, net)
 
     # Drop the clock generator's ports into the channel, every other stub longer so that the vias stagger
     terminals = []
     for index, (port, (x, y)) in enumerate(sorted(clock.ports.items(), key=lambda item: item[1][0])):
         end = snap(clock.box[0][1] - 0.8 - (index % 2) * 0.8)
-        router.vertical(2, x, end - 0.2, y + 0.15, clock.nets[port])
-        router.stack(x, end, 2, 3, clock.nets[port])
+        wires.vertical(2, x, end - 0.2, y + 0.15, clock.nets[port])
+        wires.stack(x, end, 2, 3, clock.nets[port])
         terminals.append((clock.nets[port], x, end))
 
     # Bridge the comparator's decisions into the latch
     for port in ("OUTP", "OUTN"):
         x, y = comparator.point(port)
-        router.horizontal(2, x - 0.3, x + 0.6, y, comparator.nets[port])
+        wires.horizontal(2, x - 0.3, x + 0.6, y, comparator.nets[port])
 
     # Step the comparator's inputs out to its left and the latch's outputs and rails out to its right
     for index, port in enumerate(("INN", "INP", "CLK")):
         x, y = comparator.point(port)
         column_x = snap(comparator.box[0][0] - 0.8 - index * 0.8)
-        router.horizontal(2, column_x, x + 0.2, y, comparator.nets[port])
-        router.stack(column_x, y, 2, 3, comparator.nets[port])
+        wires.horizontal(2, column_x, x + 0.2, y, comparator.nets[port])
+        wires.stack(column_x, y, 2, 3, comparator.nets[port])
         terminals.append((comparator.nets[port], column_x, y))
     for index, port in enumerate(("Q", "Q_B", "VDD", "VSS")):
         x, y = latch.point(port) if port in ("Q", "Q_B") else (latch.box[1][0] - 0.3, comparator.point(port)[1])
         column_x = snap(latch.box[1][0] + 0.8 + index * 0.8)
-        router.horizontal(2, x - 0.2, column_x, y, latch.nets[port] if port in latch.nets else port)
-        router.stack(column_x, y, 2, 3, latch.nets[port] if port in latch.nets else port)
+        wires.horizontal(2, x - 0.2, column_x, y, latch.nets[port] if port in latch.nets else port)
+        wires.stack(column_x, y, 2, 3, latch.nets[port] if port in latch.nets else port)
         terminals.append((latch.nets[port] if port in latch.nets else port, column_x, y))
 
     # Run every port on the channel's edges into Metal4 tracks, one a net, and on to the bus
@@ -348,15 +347,15 @@ def build(output=OUTPUT):
             terminals.append((second.nets[port], x, y))
     below = [(second.nets[port], x, y) for port, (x, y) in second.ports.items() if y < second.box[0][1] + 2.0]
     shield_end = max(second.box[1][0], latch.box[1][0] + 4.0) - 1.0
-    channel_top = draw_channel(router, bus, terminals, CHANNEL_ABOVE, second.box[1][1] + 1.5, 1, shield_end)
+    channel_top = draw_channel(wires, bus, terminals, CHANNEL_ABOVE, second.box[1][1] + 1.5, 1, shield_end)
     if channel_top > above - 0.8:
         raise SystemExit("error: the channel reaches the leaves above it")
-    draw_channel(router, bus, below, CHANNEL_BELOW, second.box[0][1] - 1.5, -1, second.box[1][0] - 1.0)
+    draw_channel(wires, bus, below, CHANNEL_BELOW, second.box[0][1] - 1.5, -1, second.box[1][0] - 1.0)
     channel_top = max(channel_top, divider.box[1][1])
 
     # Frame everything in the supply ring, VDD inside and VSS outside
     print("drawing the supply ring and the pins", flush=True)
-    left = min(shape[0][0] for level in router.shapes.values() for shape in level)
+    left = min(shape[0][0] for level in wires.shapes.values() for shape in level)
     (x0, y0), (x1, y1) = canvas.cell.bounding_box()
     x0, y0 = min(x0, left) - RING_MARGIN, y0 - RING_MARGIN
     x1, y1 = max(x1, bus.end) + RING_MARGIN, max(y1, channel_top) + RING_MARGIN
@@ -367,14 +366,14 @@ def build(output=OUTPUT):
         inner = (snap(x0 - grow), snap(y0 - grow), snap(x1 + grow), snap(y1 + grow))
         for rect in ((box[0], box[1], box[2], inner[1]), (box[0], inner[3], box[2], box[3]),
                      (box[0], inner[1], inner[0], inner[3]), (inner[2], inner[1], box[2], inner[3])):
-            router.rect(5, *rect, net)
+            wires.rect(5, *rect, net)
         rings[net] = (snap(box[1] + RING_WIDTH / 2), snap(box[3] - RING_WIDTH / 2))
     for net, x, width, _ in bus.lines:
         if net in rings:
             for y in rings[net]:
                 for level in (3, 4):
                     canvas.square(VIA[level], x, y, 0.19)
-                router.rect(4, x - 0.3, y - 0.3, x + 0.3, y + 0.3, net)
+                wires.rect(4, x - 0.3, y - 0.3, x + 0.3, y + 0.3, net)
     bottom = rings["VSS"][0] - RING_WIDTH / 2
 
     # Take each signal pin down across the ring to the macro's bottom edge

@@ -64,49 +64,42 @@ Decouple each reference pin at the board. The benches drive the references throu
 
 ## Electrical characteristics
 
-Typical is the value at tt (1.2 V, 27 °C), and min and max are taken over tt, ss_cold (ss, 1.08 V, -20 °C) and ff_hot (ff, 1.32 V, 85 °C). The README's table of results gives each corner's value of the rows. The source column says whether the figure comes from the real-number model, from transistors with the first integrator extracted from its layout (the other blocks from their schematics with estimated wire loads), or from an estimate. The run column names the run that made the figure, and the README describes each run. The sign-off run is `make test` of 25 December 2026, whose judged figures CI on a clean clone repeated on 26 December 2026 (commit 096af65).
+Typical is the value at tt (1.2 V, 27 °C), and min and max are taken over tt, ss_cold (ss, 1.08 V, -20 °C) and ff_hot (ff, 1.32 V, 85 °C). The README's table of results gives each corner's value of the rows. Every figure on transistors comes from extracted netlists of the drawn blocks, wired by the bench copy of the top, and the model is characterised on the same netlists. The run column names the run that made the figure, and the README describes each run. Run CI is the CI run on a clean clone of 26 December 2026 (commit 4199ffd).
 
 | Parameter | Condition | Min | Typical | Max | Limit | Source | Run |
 |---|---|---|---|---|---|---|---|
-| SNDR | -6 dBFS, 1 kHz, 20 kHz band | 78.3 | 81.7 | 81.7 | at least 74 dB | model | model3 |
-| Peak SNDR | -100 to -3 dBFS sweep | 78.3 | 83.0 | 83.0 | | model | model3 |
-| Dynamic range | 20 kHz band | 86.6 | 88.6 | 88.8 | | model | model3 |
-| Density error | +FS/4 DC, cycles 50 to 449 | 0.50 | 0.75 | 0.75 | at most 2 % FS | extracted | rel_mdc |
-| Model against transistors | +FS/4 DC, density difference | 0 | 0 | 0 | at most 1 % FS | model and extracted | agree_tt, agree_corners |
-| Settling from empty reservoirs | density within 2 % FS | 0 | 0 | 0 | at most 50 cycles | extracted | rel_mdc |
-| Common-mode drift | either integrator | 12.8 | 27.0 | 51.6 | at most 60 mV | extracted | rel_mdc |
-| Power | from VDD, clock generator included | 16.5 | 27.1 | 39.5 | at most 40 uW at tt | extracted | rel_mdc |
-| Input-referred thermal noise | 85 °C, 20 kHz band | 13.3 | 13.6 | 14.1 | at most 25 uV rms | estimate from .noise | sign-off |
-| FIA1 gain, mid-swing | by charge transfer | 33.9 | 36.5 | 36.5 | at least 30 dB | extracted | sign-off |
-| FIA1 gain, ±0.3 V differential | by charge transfer | 33.3 | 36.8 | 37.8 | at least 24 dB | extracted | sign-off |
-| Phase margin of the FIAs | in their integrating networks | 94.6 | 100.3 | 103.1 | at least 60 ° | copies with the drawn block's extracted loads | sign-off |
-| Offset under mismatch, worst of 10 samples | untrimmed | | 0.75 | | at most 2 % FS | extracted | offset |
+| SNDR | -6 dBFS, 1 kHz, 20 kHz band | 79.0 | 81.2 | 81.2 | at least 74 dB | model | CI |
+| Peak SNDR | -100 to -3 dBFS sweep | 79.0 | 82.5 | 82.5 | | model | CI |
+| Dynamic range | 20 kHz band | 83.8 | 87.8 | 87.8 | | model | CI |
+| Density error | +FS/4 DC, cycles 50 to 449 | 0 | 0 | 0 | at most 2 % FS | extracted | mdc3 |
+| Density error, whole drawn macro | +FS/4 DC, flat extraction | 0 | 0 | 0 | at most 2 % FS at tt | extracted | flat_tt, layout_corners |
+| Model against transistors | +FS/4 DC, density difference | 0 | 0 | 0 | at most 1 % FS | model and extracted | CI |
+| Settling from empty reservoirs | density within 2 % FS | 0 | 0 | 0 | at most 50 cycles | extracted | mdc3 |
+| Common-mode drift | either integrator | 9.7 | 14.2 | 24.4 | at most 60 mV | extracted | mdc3 |
+| Power | from VDD, clock generator included | 24.5 | 36.5 | 50.1 | at most 40 uW at tt | extracted | mdc3 |
+| Input-referred thermal noise | 85 °C, 20 kHz band | 13.3 | 13.6 | 14.1 | at most 25 uV rms | estimate from .noise | CI |
+| FIA1 gain, mid-swing | by charge transfer | 33.3 | 36.4 | 36.4 | at least 30 dB | extracted | CI |
+| FIA1 gain, ±0.3 V differential | by charge transfer | 33.2 | 36.7 | 37.6 | at least 24 dB | extracted | CI |
+| Phase margin of the FIAs | in their integrating networks | 93.3 | 98.4 | 100.7 | at least 60 ° | copies with the drawn blocks' extracted loads | CI |
+| Offset under mismatch, worst of 10 samples | untrimmed | | 0.157 | | at most 2 % FS | extracted | offset2 |
 
-The thermal noise is an estimate from .noise of the sampling network and of FIA1 in its integrating network, folded and divided by the oversampling ratio, because ngspice has no periodic noise analysis. The fia_gain bench's mid-swing gain reads low at ss_cold, because its packet follows one of opposite sign (see the design note on that reading). The model's own walk reads 37.6 dB there (run model3, extracted).
+The thermal noise is an estimate from .noise of the sampling network and of FIA1 in its integrating network, folded and divided by the oversampling ratio, because ngspice has no periodic noise analysis. The fia_gain bench's mid-swing gain reads low at ss_cold, because its packet follows one of opposite sign (see the design note on that reading).
 
-The stretch target of 80 dB SNDR is missed at ff_hot (78.3 dB, model, run model3). The model with FIA1's and FIA2's gain tables made ideal reads 80.6 dB there, and with the noise removed 79.9 dB, so FIA1's gain compression at the edges of its swing limits it (see the gain plot below). The stretch target of 86 dB dynamic range is met at every corner.
+The stretch target of 80 dB SNDR is missed at ff_hot (79.0 dB, model, run CI), and so is the stretch target of 86 dB dynamic range (83.8 dB). With FIA1's and FIA2's gain tables made ideal the model reads 81.0 dB and 88.1 dB there, so FIA1's gain compression at the edges of its swing limits both (see the gain plot below).
 
 ## Power
 
-At tt the whole modulator draws 27.1 uW from VDD (run rel_mdc, extracted first integrator). The block benches give the following figures on their own stimuli, so they do not add up to the whole.
+At tt the whole modulator draws 36.5 uW from VDD (run mdc3, extracted blocks). The block benches give the following figures on their own stimuli, so they do not add up to the whole. The wiring between the blocks adds about 5 uW of the whole, most of it on the eight phases (see the design note on the drawn wiring's power).
 
 | Block | tt (uW) | Bench | Source | Run |
 |---|---|---|---|---|
-| FIA1 reservoir recharge | 15.3 | fia_gain | extracted first integrator | blk_fia_gain |
-| FIA2 reservoir recharge | 4.7 | fia_gain | schematic | blk_fia_gain |
-| Clock generator with its estimated switch loads | 12.4 | clock_generator | schematic | blk_clock_generator |
+| FIA1 reservoir recharge | 15.3 | fia_gain | extracted | CI |
+| FIA2 reservoir recharge | 4.9 | fia_gain | extracted | CI |
+| Clock generator with its estimated switch loads | 13.6 | clock_generator | extracted | blk_clock_generator_tt |
 
 ## Noise
 
-The noise bench's estimate from .noise at 85 °C and tt, on its copies of the integrators with the drawn block's extracted loads, in the sign-off run:
-
-| Contribution at 85 °C, tt | In band (uV rms) |
-|---|---|
-| Sampling network on p1 (Cs1 and its switches) | 9.2 |
-| FIA1 in its integrating network on p2 | 10.0 |
-| Total | 13.6 |
-
-The model adds the corner's own noise estimate to its input as a seeded Gaussian. It reads 12.4 uV at tt, 11.1 uV at ss_cold and 14.1 uV at ff_hot (85 °C) in run model3.
+The noise bench's estimate from .noise at 85 °C, on its copies of the integrators with the drawn blocks' extracted loads, gives 13.6 uV rms in band at tt, 13.3 uV at ss_cold and 14.1 uV at ff_hot (run CI), with the sampling network on p1 and FIA1 in its integrating network on p2 as its two contributions. The model adds the corner's own noise estimate to its input as a seeded Gaussian, 12.4 uV at tt, 11.1 uV at ss_cold and 14.1 uV at ff_hot (run CI).
 
 ## Area
 
@@ -145,20 +138,20 @@ scripts/plot_datasheet.py draws the first four plots from a sign-off run and a D
 
 ## Model
 
-model/modulator.sv is a real-number SystemVerilog model of the loop that Verilator builds (`make model`). It carries each FIA's gain against its own output as a five-point table, the charge that each integrating phase leaves untransferred, the first integrator's input-referred offset, the DAC level from the references, the comparator's offset and hysteresis, and the thermal noise as a seeded Gaussian on the input whose in-band power equals the noise bench's estimate. The model bench characterises every parameter at the corner on transistors, through the same netlists as the other benches, and then runs the model. SNDR comes from the signal and in-band noise powers summed over four noise seeds. The table gives the parameters of run model3, characterised on the extracted first integrator and the schematics of the other blocks.
+model/modulator.sv is a real-number SystemVerilog model of the loop that Verilator builds (`make model`). It carries each FIA's gain against its own output as a five-point table, the charge that each integrating phase leaves untransferred, the first integrator's input-referred offset, the DAC level from the references, the comparator's offset and hysteresis, and the thermal noise as a seeded Gaussian on the input whose in-band power equals the noise bench's estimate. The model bench characterises every parameter at the corner on transistors, through the same netlists as the other benches, and then runs the model. SNDR comes from the signal and in-band noise powers summed over four noise seeds. The table gives the parameters of run CI, characterised on the extracted blocks.
 
 | Parameter | ss_cold | tt | ff_hot | Deck |
 |---|---|---|---|---|
-| FIA1 gain at about -0.43, -0.2, 0, +0.24, +0.46 V (dB) | 35.6, 37.4, 37.6, 37.7, 34.1 | 31.6, 37.2, 37.6, 37.0, 28.8 | 24.5, 35.5, 36.5, 34.2, 21.1 | integrator walk |
-| FIA2 gain at about -0.3, -0.12, 0, +0.17, +0.32 V (dB) | 34.9, 34.3, 34.0, 35.0, 34.7 | 35.5, 36.2, 36.3, 36.1, 35.3 | 33.4, 35.4, 35.6, 35.1, 32.3 | integrator walk |
-| Untransferred share, integrator1 and integrator2 | 1.2e-3, 1.1e-2 | 6.6e-5, 1.3e-3 | 2.1e-5, 5.3e-4 | integrator walk |
-| Integrator1 input-referred offset (FS) | 0.0109 | 0.0120 | 0.0139 | integrator walk |
+| FIA1 gain at about -0.73, -0.37, 0, +0.37, +0.73 FS (dB) | 34.7, 37.2, 37.3, 37.6, 34.4 | 30.0, 37.1, 37.6, 37.1, 29.6 | 23.1, 35.0, 36.5, 34.7, 23.0 | integrator walk |
+| FIA2 gain at about -0.48, -0.19, 0, +0.26, +0.48 FS (dB) | 31.4, 31.3, 30.5, 31.1, 31.0 | 33.7, 34.5, 34.5, 34.2, 33.6 | 32.7, 34.3, 34.5, 34.1, 32.4 | integrator walk |
+| Untransferred share, integrator1 and integrator2 | 1.4e-3, 2.4e-2 | 8.4e-5, 6.1e-3 | 2.6e-5, 3.6e-3 | integrator walk |
+| Integrator1 input-referred offset (FS) | 7.5e-4 | -7.2e-5 | -2.1e-4 | integrator walk |
 | DAC level (FS) | 0.998 | 0.998 | 0.998 | integrator walk |
-| Comparator offset and hysteresis (uV) | 0.5, 1.9 | 0.8, -5.1 | 0.9, -3.0 | comparator ramp |
+| Comparator offset and hysteresis (FS) | -1.07e-3, -2.2e-4 | -9.6e-4, 3.7e-4 | -1.65e-3, -1.10e-3 | comparator ramp |
 | In-band noise (uV rms) | 11.1 | 12.4 | 14.1 | noise |
 
-The comparator's offset and hysteresis are zero within the ramp's resolution of 19 uV. The capacitor ratios a1 = 0.200, b2 = 0.498 and c2 = 0.101 come from the drawn capacitor sizes.
+The comparator ramp climbs in steps of 0.5 mV and falls in steps of 1 mV, so its trip points are known to within 0.74 to 0.84 mV (see the design note on the comparator ramp). The capacitor ratios a1 = 0.200, b2 = 0.500 and c2 = 0.100 come from the drawn capacitor sizes.
 
 ## Using the bitstream
 
-Sample BIT at the rising edge of CLK. A one stands for +1 FS and a zero for -1 FS, so a DC input x (in FS) gives a density of ones of (1 + x) / 2. Hold RESET high for at least two clock cycles after the supply and references are up, and discard the first 50 cycles after its release. The transistor runs cover DC inputs up to ±0.72 FS, where the second integrator stays within its swing, and the model's sweep reaches -3 dBFS, where its SNDR is still at least 76 dB at every corner. A decimation filter, for example a sinc3 filter followed by a half-band stage, must remove the shaped quantization noise above 20 kHz before the band is used.
+Sample BIT at the rising edge of CLK. A one stands for +1 FS and a zero for -1 FS, so a DC input x (in FS) gives a density of ones of (1 + x) / 2. Hold RESET high for at least two clock cycles after the supply and references are up, and discard the first 50 cycles after its release. The transistor runs cover DC inputs up to ±0.72 FS, where the second integrator stays within its swing, and the model's sweep reaches -3 dBFS, where its SNDR is still at least 77 dB at every corner (run CI). A decimation filter, for example a sinc3 filter followed by a half-band stage, must remove the shaped quantization noise above 20 kHz before the band is used.
