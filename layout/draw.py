@@ -332,6 +332,35 @@ class Slot:
     width: float = 0.0
 
 
+def unit_terminals(caps, unit, expected):
+    """The plates of each group of unit capacitors, checked against the count that an array draws; D is a dummy."""
+    groups = {}
+    for cap in caps:
+        groups.setdefault((cap.top, cap.bottom, cap.size), []).append(cap)
+    terminals_of = {"D": ("VSS", "VSS")}
+    for name, (top, bottom, count) in expected.items():
+        found = len(groups.get((top, bottom, unit), []))
+        if found != count:
+            raise SystemExit(f"error: the schematic has {found} units from {top} to {bottom}, and the array draws {count}")
+        terminals_of[name] = (top, bottom)
+    return terminals_of
+
+
+def split_in_halves(mos, names):
+    """Each named NMOS as two halves of its width, taken out of mos, so that a pair can interdigitate."""
+    halves = {}
+    for name in names:
+        device = mos.pop(name)
+        halves[name] = [Mos(f"{name}_{part}", "n", device.drain, device.gate, device.source, device.width / 2,
+                            device.length) for part in "ab"]
+    return halves
+
+
+def pair_slot(mos, nmos, pmos):
+    """A band column of an NMOS and a PMOS, each taken out of mos by name or given as a device."""
+    return Slot(mos.pop(nmos) if isinstance(nmos, str) else nmos, mos.pop(pmos) if isinstance(pmos, str) else pmos)
+
+
 def fingers(device):
     return max(1, math.ceil(device.width / FINGER_MAX - 1e-9))
 

@@ -5,8 +5,8 @@ from pathlib import Path
 
 import gdstk
 
-from draw import (GDS_FOLDER, METAL, PAD, PITCH, ROOT, TOPVIA_SIZE, VIA, Canvas, Cap, Mos, Slot,
-                  Track, draw_band, flatten, pcell, read_subckts, snap, write_layout)
+from draw import (GDS_FOLDER, METAL, PAD, PITCH, ROOT, TOPVIA_SIZE, VIA, Canvas, Cap, Mos, Slot, Track, draw_band,
+                  flatten, pcell, read_subckts, snap, write_layout, pair_slot, split_in_halves, unit_terminals)
 
 SCHEMATIC = ROOT / "ip" / "integrator1.spice"
 OUTPUT = GDS_FOLDER / "integrator1.gds"
@@ -199,18 +199,10 @@ def build(schematic=SCHEMATIC, output=OUTPUT):
     caps = [device for device in devices if isinstance(device, Cap)]
     print(f"{len(mos)} transistors and {len(caps)} capacitors", flush=True)
 
-    # Group the capacitors by their plates
-    groups = {}
-    for cap in caps:
-        groups.setdefault((cap.top, cap.bottom, cap.size), []).append(cap)
-    terminals_of = {"D": ("VSS", "VSS")}
+    # Check the unit capacitors against the array
     expected = {"CsP": ("TOPP", "BOTP", 4), "CsN": ("TOPN", "BOTN", 4), "CiP": ("SUMP", "OUTP", 20),
                 "CiN": ("SUMN", "OUTN", 20), "CcP": ("CMP", "VSS", 1), "CcN": ("CMN", "VSS", 1)}
-    for name, (top, bottom, count) in expected.items():
-        found = len(groups.get((top, bottom, UNIT), []))
-        if found != count:
-            raise SystemExit(f"error: the schematic has {found} units from {top} to {bottom}, and the array draws {count}")
-        terminals_of[name] = (top, bottom)
+    terminals_of = unit_terminals(caps, UNIT, expected)
     halves = [cap for cap in caps if cap.size == RESERVOIR]
     if len(halves) != 2 or len(caps) != 52:
         raise SystemExit("error: the schematic's capacitors do not match the array and the reservoir")
@@ -219,14 +211,10 @@ def build(schematic=SCHEMATIC, output=OUTPUT):
     canvas = Canvas(library, TOP)
 
     # Split each FIA NMOS in two, so that the pair interdigitates
-    fia = {}
-    for name in ("XFIANP", "XFIANN"):
-        device = mos.pop(name)
-        fia[name] = [Mos(f"{name}_{part}", "n", device.drain, device.gate, device.source, device.width / 2, device.length)
-                     for part in "ab"]
+    fia = split_in_halves(mos, ("XFIANP", "XFIANN"))
 
     def pair(nmos, pmos):
-        return Slot(mos.pop(nmos) if isinstance(nmos, str) else nmos, mos.pop(pmos) if isinstance(pmos, str) else pmos)
+        return pair_slot(mos, nmos, pmos)
 
     sampling = [Slot(tap=True)]
     for switch in ("XS1P", "XS2P", "XS3P", "XS4P", "XS4N", "XS3N", "XS2N", "XS1N"):

@@ -5,8 +5,8 @@ from pathlib import Path
 
 import gdstk
 
-from draw import (GDS_FOLDER, METAL, PAD, ROOT, TOPVIA_SIZE, VIA, Canvas, Cap, Mos, Slot,
-                  Track, draw_band, extent, flatten, pcell, read_subckts, snap, write_layout)
+from draw import (GDS_FOLDER, METAL, PAD, ROOT, TOPVIA_SIZE, VIA, Canvas, Cap, Mos, Slot, Track, draw_band, extent,
+                  flatten, pcell, read_subckts, snap, write_layout, pair_slot, split_in_halves, unit_terminals)
 
 SCHEMATIC = ROOT / "ip" / "integrator2.spice"
 OUTPUT = GDS_FOLDER / "integrator2.gds"
@@ -251,19 +251,11 @@ def build(schematic=SCHEMATIC, output=OUTPUT):
     caps = [device for device in devices if isinstance(device, Cap)]
     print(f"{len(mos)} transistors and {len(caps)} capacitors", flush=True)
 
-    # Group the capacitors by their plates
-    groups = {}
-    for cap in caps:
-        groups.setdefault((cap.top, cap.bottom, cap.size), []).append(cap)
-    terminals_of = {"D": ("VSS", "VSS")}
+    # Check the unit capacitors against the array
     expected = {"CsP": ("TOPP", "BOTP", 5), "CsN": ("TOPN", "BOTN", 5), "CdP": ("TOPP", "DACP", 1),
                 "CdN": ("TOPN", "DACN", 1), "CiP": ("SUMP", "OUTP", 10), "CiN": ("SUMN", "OUTN", 10),
                 "CcP": ("CMP", "VSS", 8), "CcN": ("CMN", "VSS", 8)}
-    for name, (top, bottom, count) in expected.items():
-        found = len(groups.get((top, bottom, UNIT), []))
-        if found != count:
-            raise SystemExit(f"error: the schematic has {found} units from {top} to {bottom}, and the array draws {count}")
-        terminals_of[name] = (top, bottom)
+    terminals_of = unit_terminals(caps, UNIT, expected)
     halves = [cap for cap in caps if cap.size == RESERVOIR]
     if len(halves) != 2 or len(caps) != 50:
         raise SystemExit("error: the schematic's capacitors do not match the array and the reservoir")
@@ -272,14 +264,10 @@ def build(schematic=SCHEMATIC, output=OUTPUT):
     canvas = Canvas(library, TOP)
 
     # Split each FIA NMOS in two, so that the pair interdigitates
-    fia = {}
-    for name in ("XFIA.XNP", "XFIA.XNN"):
-        device = mos.pop(name)
-        fia[name] = [Mos(f"{name}_{part}", "n", device.drain, device.gate, device.source, device.width / 2, device.length)
-                     for part in "ab"]
+    fia = split_in_halves(mos, ("XFIA.XNP", "XFIA.XNN"))
 
     def pair(nmos, pmos):
-        return Slot(mos.pop(nmos) if isinstance(nmos, str) else nmos, mos.pop(pmos) if isinstance(pmos, str) else pmos)
+        return pair_slot(mos, nmos, pmos)
 
     # Give each side a band of its own with the same order, so that both sides see the same neighbours
     def side_band(side):
