@@ -133,7 +133,7 @@ The model's SNDR comes from a Blackman-Harris spectrum of 65536 samples in the 2
 
 ## Results
 
-Every binding row of the specification is met with every block drawn. CI on a clean clone ended in SIGNOFF PASS for signoff/modulator.toml, signoff/integrator1.toml and signoff/modulator_layout.toml, and in SIGNOFF OPEN for signoff/decimator.toml, whose rows wait for the decimator. Every figure on transistors comes from extracted netlists (capacitance only), either of each block alone, wired by the bench copy of the top (extracted blocks), or of the whole drawn top (flat extraction). The model rows come from the model characterised on the extracted blocks. The whole-modulator rows come from run mdc3, `signoff sim` of modulator_dc at each corner on 26 December 2026, and the offset row from run offset2 of the same day. Every other row comes from the CI run on a clean clone of commit 4199ffd on 26 December 2026 (run CI), which gave the same figures for the rows of runs mdc3 and offset2. signoff's log of every whole-modulator run names no block simulated from SPICE, and its cells file holds all six blocks' extractions ahead of the deck's own includes, so ngspice kept the extractions.
+Every binding row of the specification is met with every block drawn. CI on a clean clone ended in SIGNOFF PASS for signoff/modulator.toml, signoff/integrator1.toml and signoff/modulator_layout.toml, and in SIGNOFF OPEN for signoff/decimator.toml, whose rows wait for the decimator. Every figure on transistors comes from extracted netlists (capacitance only), either of each block alone, wired by the bench copy of the top (extracted blocks), or of the whole drawn top (flat extraction). The model rows come from the model characterised on the extracted blocks. The whole-modulator rows come from run mdc3, `signoff sim` of modulator_dc at each corner on 26 December 2026, and the offset row from run offset2 of the same day. Every other row comes from the CI run on a clean clone of commit 4199ffd on 26 December 2026 (run CI), which gave the same figures for the rows of runs mdc3 and offset2. CI on a clean clone of commit 43dfa7f, which changed only the layout scripts' structure (the same GDS) and the documents, gave the same judged figure for every row. signoff's log of every whole-modulator run names no block simulated from SPICE, and its cells file holds all six blocks' extractions ahead of the deck's own includes, so ngspice kept the extractions.
 
 | Row | Limit | tt | ss_cold | ff_hot | Netlist | Run | Status |
 |---|---|---|---|---|---|---|---|
@@ -214,7 +214,7 @@ doc/crossings.md gives the block benches at the twelve crossings of the specific
 
 ### Run time
 
-One 450-cycle run of the whole modulator on the extracted blocks takes 228 to 233 accepted steps a cycle at the three corners and about 10.5 minutes with seven whole-modulator runs sharing 8 cores (run mdc3), and the flat extraction of the drawn top takes 230 to 236 (runs flat_tt and layout_corners). Before the breakpoints were narrowed to each corner's own edges of p1, a run took 401 to 430 steps a cycle (run rel_mdc of 25 December 2026, with the first integrator alone drawn). No run stopped. CI on a clean clone took 23.2 minutes on 8 cores (run CI), with the four configurations side by side. In it the modulator's rows took 19.2 minutes and its two planted faults 2.8 minutes, the flat extraction's row 13.1 minutes, one model bench 185 to 191 s and one agreement bench 660 to 678 s. With the first integrator alone drawn, CI took 26.5 minutes.
+One 450-cycle run of the whole modulator on the extracted blocks takes 228 to 233 accepted steps a cycle at the three corners and about 10.5 minutes with seven whole-modulator runs sharing 8 cores (run mdc3), and the flat extraction of the drawn top takes 230 to 236 (runs flat_tt and layout_corners). Before the breakpoints were narrowed to each corner's own edges of p1, a run took 401 to 430 steps a cycle (run rel_mdc of 25 December 2026, with the first integrator alone drawn). No run stopped. CI on a clean clone took 23.2 minutes on 8 cores (run CI, commit 4199ffd) and 24.0 minutes (commit 43dfa7f), with the four configurations side by side. In it the modulator's rows took 19.2 minutes and its two planted faults 2.8 minutes, the flat extraction's row 13.1 minutes, one model bench 185 to 191 s and one agreement bench 660 to 678 s. With the first integrator alone drawn, CI took 26.5 minutes.
 
 ## Planted faults
 
