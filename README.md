@@ -168,7 +168,7 @@ signoff/modulator_layout.toml extracts the whole drawn top flat, with every bloc
 | Steps a cycle | 230 | 234 | 236 |
 | Run | flat_tt | layout_corners | layout_corners |
 
-The wiring between the blocks adds 325 fF to the eight phases and 1 to 22 fF to each integrator output, mostly to VSS shields. y1p carries 10 fF more than y1n, because it reaches the second integrator's top edge and y1n its bottom edge.
+scripts/top_wiring.py on the flat extraction of the drawn top finds that the wiring between the blocks adds 325 fF to the eight phases and 1 to 22 fF to each integrator output, mostly to VSS shields. y1p carries 10 fF more than y1n, because it reaches the second integrator's top edge and y1n its bottom edge.
 
 With the references applied before the supply at ff_hot (`make reference_first`, run reference_first), the VREFP pin takes 1.49 mA at the start, against 13 uA with the references ramped, and the modulator still leaves RESET at 0.602 V and reads a density error of 0 and a cm_drift of 9.3 mV, because the references recover within the 3 us before the clock starts. The datasheet's power-up sequence forbids that order all the same.
 
