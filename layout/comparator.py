@@ -7,7 +7,7 @@ from pathlib import Path
 import gdstk
 
 from draw import (ACTIV, CONT, GATPOLY, GDS_FOLDER, METAL, NWELL, PITCH, PSD, ROOT, Canvas, Mos, Slot, Track,
-                  device_cell, extent, fingers, flatten, pcell, read_subckts, shapes, snap, write_layout)
+                  device_cell, extent, fingers, flatten, pcell, read_subckts, shapes, snap, write_layout, size_slots)
 
 SCHEMATIC = ROOT / "ip" / "comparator.spice"
 OUTPUT = GDS_FOLDER / "comparator.gds"
@@ -134,14 +134,7 @@ def draw_mirrored_band(canvas, library, slots, x_start, y_start, rows, nmos_heig
     A riser of one net of pairs runs as far as the mirrored riser of the other. Returns a Band with the channel's
     tracks by net."""
     # Size the slots
-    x = x_start
-    for slot in slots:
-        cells = [device_cell(library, device) for device in (slot.nmos, slot.pmos) if device]
-        active = [extent(cell, ACTIV)[2] - extent(cell, ACTIV)[0] for cell in cells]
-        slot.width = snap(max([1.8] + [value + 0.7 for value in active])) if not slot.tap else 1.2
-        slot.x = x
-        x += slot.width
-    x_end = snap(x)
+    x_end = snap(size_slots(library, slots, x_start))
     length = snap(x_end - x_start)
     axis = (x_start + x_end) / 2
 

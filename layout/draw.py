@@ -381,6 +381,23 @@ BAR_HEIGHT = 0.94
 REACH = 1.0
 
 
+def join_gates(canvas, polys, x0, top, gate_y):
+    """Join a transistor's gates on a poly pad above top, contact it and take it up to the gate bar on Metal2."""
+    poly_x0 = x0 + polys[0][0][0]
+    poly_x1 = x0 + polys[-1][1][0]
+    if poly_x1 - poly_x0 < 0.3:
+        middle = (poly_x0 + poly_x1) / 2
+        poly_x0, poly_x1 = middle - 0.15, middle + 0.15
+    canvas.rect(GATPOLY, poly_x0, top + 0.12, poly_x1, top + 0.48)
+    count = max(1, int((poly_x1 - poly_x0 - 0.3) / 0.4) + 1)
+    spacing = (poly_x1 - poly_x0 - 0.3) / max(count - 1, 1)
+    for index in range(count):
+        canvas.square(CONT, poly_x0 + 0.15 + index * spacing if count > 1 else (poly_x0 + poly_x1) / 2, top + 0.33, 0.16)
+    middle = (poly_x0 + poly_x1) / 2
+    canvas.rect(METAL[1], min(poly_x0, middle - 0.2), top + 0.20, max(poly_x1, middle + 0.2), top + 0.46)
+    canvas.via(1, (poly_x0 + poly_x1) / 2, gate_y)
+
+
 def draw_short_mos(canvas, library, device, x_center, y_bottom, stubs):
     """draw_mos for fingers below BAR_HEIGHT, whose drain strip and gate reach up as if the finger
     were REACH tall, so that the three bars keep their spacing."""
@@ -414,19 +431,7 @@ def draw_short_mos(canvas, library, device, x_center, y_bottom, stubs):
     # Raise each gate to the joining pad above the drain strips
     for (poly_x0, _), (poly_x1, poly_y1) in polys:
         canvas.rect(GATPOLY, x0 + poly_x0, y0 + poly_y1 - 0.05, x0 + poly_x1, top + 0.2)
-    poly_x0 = x0 + polys[0][0][0]
-    poly_x1 = x0 + polys[-1][1][0]
-    if poly_x1 - poly_x0 < 0.3:
-        middle = (poly_x0 + poly_x1) / 2
-        poly_x0, poly_x1 = middle - 0.15, middle + 0.15
-    canvas.rect(GATPOLY, poly_x0, top + 0.12, poly_x1, top + 0.48)
-    count = max(1, int((poly_x1 - poly_x0 - 0.3) / 0.4) + 1)
-    spacing = (poly_x1 - poly_x0 - 0.3) / max(count - 1, 1)
-    for index in range(count):
-        canvas.square(CONT, poly_x0 + 0.15 + index * spacing if count > 1 else (poly_x0 + poly_x1) / 2, top + 0.33, 0.16)
-    middle = (poly_x0 + poly_x1) / 2
-    canvas.rect(METAL[1], min(poly_x0, middle - 0.2), top + 0.20, max(poly_x1, middle + 0.2), top + 0.46)
-    canvas.via(1, (poly_x0 + poly_x1) / 2, gate_y)
+    join_gates(canvas, polys, x0, top, gate_y)
     return [drain_y, gate_y, source_y]
 
 
@@ -460,20 +465,34 @@ def draw_mos(canvas, library, device, x_center, y_bottom, stubs):
         canvas.horizontal(2, left, right, y, BAR)
 
     # Join the gates above Activ
-    poly_x0 = x0 + polys[0][0][0]
-    poly_x1 = x0 + polys[-1][1][0]
-    if poly_x1 - poly_x0 < 0.3:
-        middle = (poly_x0 + poly_x1) / 2
-        poly_x0, poly_x1 = middle - 0.15, middle + 0.15
-    canvas.rect(GATPOLY, poly_x0, top + 0.12, poly_x1, top + 0.48)
-    count = max(1, int((poly_x1 - poly_x0 - 0.3) / 0.4) + 1)
-    spacing = (poly_x1 - poly_x0 - 0.3) / max(count - 1, 1)
-    for index in range(count):
-        canvas.square(CONT, poly_x0 + 0.15 + index * spacing if count > 1 else (poly_x0 + poly_x1) / 2, top + 0.33, 0.16)
-    middle = (poly_x0 + poly_x1) / 2
-    canvas.rect(METAL[1], min(poly_x0, middle - 0.2), top + 0.20, max(poly_x1, middle + 0.2), top + 0.46)
-    canvas.via(1, (poly_x0 + poly_x1) / 2, gate_y)
+    join_gates(canvas, polys, x0, top, gate_y)
     return [drain_y, gate_y, source_y]
+
+
+def size_slots(library, slots, x_start):
+    """Give each band column its x and its width, the widest device's Activ and its margin, and return the band's end."""
+    x = x_start
+    for slot in slots:
+        cells = [device_cell(library, device) for device in (slot.nmos, slot.pmos) if device]
+        active = [extent(cell, ACTIV)[2] - extent(cell, ACTIV)[0] for cell in cells]
+        slot.width = snap(max([1.8] + [value + 0.7 for value in active])) if not slot.tap else 1.2
+        slot.x = x
+        x += slot.width
+    return x
+
+
+def join_track(canvas, track, trunk_x, reach):
+    """Draw a track across every x it must reach, join it to its net's trunk where it has one and note the height on
+    the trunk's reach, or leave a pad where it reaches one x alone."""
+    xs_needed = list(track.xs)
+    if track.net in trunk_x:
+        xs_needed.append(trunk_x[track.net])
+        canvas.via(track.level if track.level == 2 else 3, trunk_x[track.net], track.y)
+        reach[track.net].append(track.y)
+    if len(set(xs_needed)) < 2:
+        canvas.square(METAL[track.level], xs_needed[0], track.y, PAD)
+        return
+    canvas.horizontal(track.level, min(xs_needed) - 0.2, max(xs_needed) + 0.2, track.y)
 
 
 def row_height(devices):
@@ -487,14 +506,7 @@ def draw_band(canvas, library, slots, x_start, y_start, order=None):
     order, where given, lists the tracks from the bottom, and each VSS after the first is a shield track.
     Returns the band's tracks and its top edge."""
     # Size the slots
-    x = x_start
-    for slot in slots:
-        widths = [device_cell(library, device) for device in (slot.nmos, slot.pmos) if device]
-        active = [extent(cell, ACTIV)[2] - extent(cell, ACTIV)[0] for cell in widths]
-        slot.width = snap(max([1.8] + [value + 0.7 for value in active])) if not slot.tap else 1.2
-        slot.x = x
-        x += slot.width
-    x_end = x
+    x_end = size_slots(library, slots, x_start)
     length = snap(x_end - x_start)
 
     # Place the substrate tap

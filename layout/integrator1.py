@@ -6,7 +6,8 @@ from pathlib import Path
 import gdstk
 
 from draw import (GDS_FOLDER, METAL, PAD, PITCH, ROOT, TOPVIA_SIZE, VIA, Canvas, Cap, Mos, Slot, Track, draw_band,
-                  flatten, pcell, read_subckts, snap, write_layout, pair_slot, split_in_halves, unit_terminals)
+                  flatten, pcell, read_subckts, snap, write_layout, pair_slot, split_in_halves, unit_terminals,
+                  join_track)
 
 SCHEMATIC = ROOT / "ip" / "integrator1.spice"
 OUTPUT = GDS_FOLDER / "integrator1.gds"
@@ -271,15 +272,7 @@ def build(schematic=SCHEMATIC, output=OUTPUT):
     # Draw the tracks and join them to the trunks
     for region in regions:
         for track in region:
-            xs_needed = list(track.xs)
-            if track.net in trunk_x:
-                xs_needed.append(trunk_x[track.net])
-                canvas.via(track.level if track.level == 2 else 3, trunk_x[track.net], track.y)
-                reach[track.net].append(track.y)
-            if len(set(xs_needed)) < 2:
-                canvas.square(METAL[track.level], xs_needed[0], track.y, PAD)
-                continue
-            canvas.horizontal(track.level, min(xs_needed) - 0.2, max(xs_needed) + 0.2, track.y)
+            join_track(canvas, track, trunk_x, reach)
 
     # Reach the dummy ring
     for y in ring_points:
