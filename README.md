@@ -154,6 +154,8 @@ Every binding row of the specification is met with every block drawn. CI on a cl
 
 At ff_hot the model reads 81.0 dB with ideal gain tables and 80.7 dB without its noise (run CI), so FIA1's gain compression at the edges of its swing, 23 dB there against 36.5 dB at mid-swing, keeps the SNDR below the stretch target, and the dynamic range reads 88.1 dB there with ideal gain tables against 83.8 dB. The model's comparator parameters come from a ramp that finds the drawn comparator's trip points at about -1 mV to within 0.8 mV (see the design note on the comparator ramp). The noise and stability benches hold hand copies of the integrators, which carry the extracted node capacitances of both drawn integrators as loads.
 
+SNDR, peak SNDR and dynamic range are the model's figures. The model matches the transistors on DC density, but on a -6 dBFS sine at ff_hot the extracted blocks read below the model at every sampling phase tried, so take these three rows as upper estimates of the circuit's.
+
 The ten offset samples of run offset2 lie between 0.005 and 0.157 % FS, with a mean magnitude of 0.084 % FS and both signs, against 0.53 to 0.75 % FS of one sign before the first integrator's sampling tracks were mirrored and shielded (see the design note on the drawn first integrator's offset). At ss_cold and ff_hot run mdc3 read 24.5 uW and 50.1 uW, and the common mode left RESET within 1.5 mV of 0.6 V at every corner.
 
 ### The drawn top

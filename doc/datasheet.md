@@ -83,9 +83,11 @@ Typical is the value at tt (1.2 V, 27 °C), and min and max are taken over tt, s
 | Phase margin of the FIAs | in their integrating networks | 93.3 | 98.4 | 100.7 | at least 60 ° | copies with the drawn blocks' extracted loads | CI |
 | Offset under mismatch, worst of 10 samples | untrimmed | | 0.157 | | at most 2 % FS | extracted | offset2 |
 
+SNDR, peak SNDR and dynamic range are the model's figures. The model matches the transistors on DC density, but on a -6 dBFS sine at ff_hot the extracted blocks read below the model at every sampling phase tried, so take these three rows as upper estimates of the circuit's.
+
 The thermal noise is an estimate from .noise of the sampling network and of FIA1 in its integrating network, folded and divided by the oversampling ratio, because ngspice has no periodic noise analysis. The fia_gain bench's mid-swing gain reads low at ss_cold, because its packet follows one of opposite sign (see the design note on that reading).
 
-The stretch target of 80 dB SNDR is missed at ff_hot (79.0 dB, model, run CI), and so is the stretch target of 86 dB dynamic range (83.8 dB). With FIA1's and FIA2's gain tables made ideal the model reads 81.0 dB and 88.1 dB there, so FIA1's gain compression at the edges of its swing limits both (see the gain plot below).
+The stretch target of 80 dB SNDR is missed at ff_hot (79.0 dB, model, run CI), and so is the stretch target of 86 dB dynamic range (83.8 dB). These are the model's figures, and the transistors read lower than the model at ff_hot. With FIA1's and FIA2's gain tables made ideal the model reads 81.0 dB and 88.1 dB there, so FIA1's gain compression at the edges of its swing limits both (see the gain plot below).
 
 ## Power
 
