@@ -3,6 +3,10 @@
 CONFIG := signoff/modulator.toml
 CORNER ?= tt
 JOBS ?= $(shell nproc)
+# Run every python3, the benches that signoff starts too, from the project's own environment,
+# because a system Python may refuse pip
+PYTHON_HOME := $(CURDIR)/build/python
+export PATH := $(PYTHON_HOME)/bin:$(PATH)
 PYTHON ?= python3
 LEAVES := integrator1 integrator2 comparator sr_latch clock_generator vcm_divider
 DRAWN := $(LEAVES) modulator
@@ -12,6 +16,7 @@ BENCHES := modulator_dc fia_gain noise stability offset clock_generator comparat
 
 # Install the Python packages that the project imports
 setup:
+	test -x $(PYTHON_HOME)/bin/python3 || python3 -m venv $(PYTHON_HOME)
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check pytest numpy gdstk
 
 # Run the whole modulator at one corner

@@ -80,7 +80,7 @@ Run the whole modulator at the typical corner, and then the tests:
     make modulator
     make test
 
-Each target first builds what it simulates, so the first run draws every block and the model. `make test` installs what it needs, runs the project's own unit tests and rule checks, and signs off the four configurations side by side, then prints the open items. Only a last line of SIGNOFF PASS from `signoff` is signed off, and SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`.
+Each target first builds what it simulates, so the first run draws every block and the model. `make test` installs the Python packages that it needs into a Python environment of its own in build/python, runs the project's own unit tests and rule checks, and signs off the four configurations side by side, then prints the open items. Only a last line of SIGNOFF PASS from `signoff` is signed off, and SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`.
 
 | Configuration | Kind | What it signs off |
 |---|---|---|
