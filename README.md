@@ -233,4 +233,4 @@ The loop tolerates low FIA gain well, so the model's fault needed a slip that ma
 
 ## Open items
 
-`signoff/pending` lists every row that is not met and every part of the specification that is not built yet. Every binding row is met. The entries left are the stretch row sndr_stretch, which gates nothing, and the decimator with its seven rows and its planted fault, which are not built yet. The design review is kept in doc/design_review.rst, and each design failure met so far has a short note with its cause and fix in doc/notes/. Among them the open notes record the drawn top's area, over the plan's figure, the slower decisions of the drawn comparator, FIA2's lower gain on its extraction, FIA settling at ss_cold, and the fia_gain bench's reading after a packet of opposite sign.
+`signoff/pending` lists every row that is not met and every part of the specification that is not built yet. Every binding row is met. The entries left are the stretch rows sndr_stretch and dynamic_range_stretch, which gate nothing, the decimator with its seven rows and its planted fault, and the chopped first stage of revision D with its chopper clock and its planted fault. Neither the decimator nor the chopper is built yet. The design review is kept in doc/design_review.rst, and each design failure met so far has a short note with its cause and fix in doc/notes/. Among them the open notes record the drawn top's area, over the plan's figure, the slower decisions of the drawn comparator, FIA2's lower gain on its extraction, FIA settling at ss_cold, the fia_gain bench's reading after a packet of opposite sign, the comparator bench's drift, and the transistors reading below the model on a sine at ff_hot.
