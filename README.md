@@ -216,7 +216,7 @@ doc/crossings.md gives the block benches at the twelve crossings of the specific
 
 ### Run time
 
-One 450-cycle run of the whole modulator on the extracted blocks takes 228 to 233 accepted steps a cycle at the three corners and about 10.5 minutes with seven whole-modulator runs sharing 8 cores (run mdc3), and the flat extraction of the drawn top takes 230 to 236 (runs flat_tt and layout_corners). Before the breakpoints were narrowed to each corner's own edges of p1, a run took 401 to 430 steps a cycle (run rel_mdc of 25 December 2026, with the first integrator alone drawn). No run stopped. CI on a clean clone took 23.2 minutes on 8 cores (run CI, commit 4199ffd) and 24.0 minutes (commit 43dfa7f), with the four configurations side by side. In it the modulator's rows took 19.2 minutes and its two planted faults 2.8 minutes, the flat extraction's row 13.1 minutes, one model bench 185 to 191 s and one agreement bench 660 to 678 s. With the first integrator alone drawn, CI took 26.5 minutes.
+One 450-cycle run of the whole modulator on the extracted blocks takes 228 to 233 accepted steps a cycle at the three corners and about 10.5 minutes with seven whole-modulator runs sharing 8 cores (run mdc3), and the flat extraction of the drawn top takes 230 to 236 (runs flat_tt and layout_corners). Before the breakpoints were narrowed to each corner's own edges of p1, a run took 401 to 430 steps a cycle (run rel_mdc of 25 December 2026, with the first integrator alone drawn). No run stopped. CI on a clean clone took 23.2 minutes on 8 cores (run CI, commit 4199ffd) and 24.0 minutes (commit 43dfa7f), with the four configurations side by side. In it the modulator's rows took 19.2 minutes and its two planted faults 2.8 minutes, the flat extraction's row 13.1 minutes, one model bench 185 to 191 s and one agreement bench 660 to 678 s. With the first integrator alone drawn, CI took 26.5 minutes. On a machine whose cores run at about half that speed, CI on clean clones took 47.8 minutes (commit 7af8356) and 50.8 minutes (commit c5e3cfe) on 27 December 2026, with the same steps a cycle and the same judged figure for every row, over the specification's aim of 30 minutes (see the design note on CI time).
 
 ## Planted faults
 
@@ -233,4 +233,4 @@ The loop tolerates low FIA gain well, so the model's fault needed a slip that ma
 
 ## Open items
 
-`signoff/pending` lists every row that is not met and every part of the specification that is not built yet. Every binding row is met. The entries left are the stretch rows sndr_stretch and dynamic_range_stretch, which gate nothing, the decimator with its seven rows and its planted fault, and the chopped first stage of revision D with its chopper clock and its planted fault. Neither the decimator nor the chopper is built yet. The design review is kept in doc/design_review.rst, and each design failure met so far has a short note with its cause and fix in doc/notes/. Among them the open notes record the drawn top's area, over the plan's figure, the slower decisions of the drawn comparator, FIA2's lower gain on its extraction, FIA settling at ss_cold, the fia_gain bench's reading after a packet of opposite sign, the comparator bench's drift, and the transistors reading below the model on a sine at ff_hot.
+`signoff/pending` lists every row that is not met and every part of the specification that is not built yet. Every binding row is met. The entries left are the stretch rows sndr_stretch and dynamic_range_stretch, which gate nothing, the decimator with its seven rows and its planted fault, and the chopped first stage of revision D with its chopper clock and its planted fault. Neither the decimator nor the chopper is built yet. The design review is kept in doc/design_review.rst, and each design failure met so far has a short note with its cause and fix in doc/notes/. Among them the open notes record the drawn top's area, over the plan's figure, the slower decisions of the drawn comparator, FIA2's lower gain on its extraction, FIA settling at ss_cold, the fia_gain bench's reading after a packet of opposite sign, the comparator bench's drift, the transistors reading below the model on a sine at ff_hot, and CI's time on slower cores.
